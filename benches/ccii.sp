@@ -1,0 +1,89 @@
+* ccii conveyor: operating point, Z to X ratios over supply, body currents, wake-up
+.include ../cells/bias.spice
+.include ../cells/divider.spice
+.include ../cells/ccii.spice
+.include ../cells/rx.spice
+.param vdd=1.2
+
+* supplies, conveyor current through its own source
+vsupply vdd 0 {vdd}
+vconveyor vdd vddc 0
+vibsupply ibsupply 0 {vdd}
+iib ibsupply ib 200n
+rib ibsupply ib 100meg
+
+* power-down drive, 10 ns edges through 1 kohm, released at 2 us
+vpd pddrive 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+vpdb pdbdrive 0 dc {vdd} pwl(0 0 2u 0 2.01u {vdd})
+rpd pddrive pd 1k
+rpdb pdbdrive pdb 1k
+
+* bias and divider
+xbias vdd 0 ib pd pdb ibc vbn bias
+xdivider vdd 0 pdb ytap vl vh divider
+
+* conveyor with RX on X, XF tied to X through a probe
+vy ytap y 0
+xdut vddc 0 ibc y x xf zp zn pd pdb ccii
+vxf x xf 0
+vrx x xr 0
+xrx xr 0 rx
+
+* Z outputs held at 0.625 VDD
+vzp zp zpdrive 0
+ezp zpdrive 0 vdd 0 0.625
+vzn zn zndrive 0
+ezn zndrive 0 vdd 0 0.625
+
+.control
+save v(x) v(y) v(vddc) v(xdut.d1) v(xdut.d2) i(vrx) i(vzp) i(vzn) i(vconveyor) i(vy) i(vxf)
+
+* operating point at the corner supply
+op
+let x_offset_mv = (v(x) - v(y)) * 1e3
+let i_x_ua = i(vrx) * 1e6
+let idd_ua = i(vconveyor) * 1e6
+let ibody_y_na = i(vy) * 1e9
+print x_offset_mv i_x_ua idd_ua ibody_y_na
+
+* junction currents of the bulk-driven devices and crossed-body loads
+* These device names hold on the schematic only.
+let ibody_mr_na = (@m.xdut.xmr.msky130_fd_pr__nfet_01v8[ibs] + @m.xdut.xmr.msky130_fd_pr__nfet_01v8[ibd]) * 1e9
+let ibody_m1_na = (@m.xdut.xm1.msky130_fd_pr__nfet_01v8[ibs] + @m.xdut.xm1.msky130_fd_pr__nfet_01v8[ibd]) * 1e9
+let ibody_m2_na = (@m.xdut.xm2.msky130_fd_pr__nfet_01v8[ibs] + @m.xdut.xm2.msky130_fd_pr__nfet_01v8[ibd]) * 1e9
+let ibody_m3_na = (@m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[ibs] + @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[ibd]) * 1e9
+let ibody_m4_na = (@m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[ibs] + @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[ibd]) * 1e9
+let ibody_xf_na = i(vxf) * 1e9
+let load_forward_mv = (v(vddc) - v(xdut.d1)) * 1e3
+let load_forward_other = (v(vddc) - v(xdut.d2)) * 1e3
+if load_forward_other > load_forward_mv
+  let load_forward_mv = load_forward_other
+end
+print load_forward_mv
+print ibody_mr_na ibody_m1_na ibody_m2_na ibody_m3_na ibody_m4_na ibody_xf_na
+
+* Z to X ratios at 1.1 V and 1.3 V
+dc vsupply 1.1 1.3 0.2
+let ratio_zp = i(vzp) / i(vrx)
+let ratio_zn = -i(vzn) / i(vrx)
+let ratio_zp_1v1 = ratio_zp[0]
+let ratio_zp_1v3 = ratio_zp[1]
+let ratio_zn_1v1 = ratio_zn[0]
+let ratio_zn_1v3 = ratio_zn[1]
+let ratio_zp_shift_pct = (ratio_zp_1v3 - ratio_zp_1v1) / ratio_zp_1v1 * 100
+let ratio_zn_shift_pct = (ratio_zn_1v3 - ratio_zn_1v1) / ratio_zn_1v1 * 100
+let offset = (v(x) - v(y)) * 1e3
+let x_offset_shift_mv = offset[1] - offset[0]
+print ratio_zp_1v1 ratio_zp_1v3 ratio_zn_1v1 ratio_zn_1v3 ratio_zp_shift_pct ratio_zn_shift_pct x_offset_shift_mv
+
+* power-down current, then wake-up after release at 2 us
+tran 10n 40u 0 10n
+meas tran idd_pd avg i(vconveyor) from=1.5u to=1.95u
+meas tran x_final avg v(x) from=38u to=40u
+let x_settled = x_final * 0.99
+meas tran x_ready when v(x)=$&x_settled rise=1 from=2u
+let powerdown_na = idd_pd * 1e9
+let startup_us = (x_ready - 2u) * 1e6
+print powerdown_na startup_us
+.endc
+.end

@@ -1,0 +1,14 @@
+* bench fixture around the macro
+* supply, bias current from its own supply, sensor, output load, power-down drive
+
+vsupply vdd 0 {vdd}
+vibsupply ibsupply 0 {vdd}
+iib ibsupply ib 200n
+rib ibsupply ib 100meg
+
+xdut vdd 0 ib pd sense out pitcap
+rsensor sense sensor 1k
+csensor sensor 0 {csense}
+rleak sensor 0 1g
+cout out 0 1p
+rpd pddrive pd 1k

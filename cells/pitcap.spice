@@ -1,0 +1,34 @@
+* pitcap top level
+.include bias.spice
+.include divider.spice
+.include ccii.spice
+.include rx.spice
+.include comparator.spice
+.include control.spice
+.include steer.spice
+
+.subckt pitcap VDD VSS IB PD SENSE OUT
+
+* references and bias
+xbias VDD VSS IB PD pdb ibc vbn bias
+xdivider VDD VSS pdb y vl vh divider
+
+* conveyor, feedback input tied to X here so a bench can break it
+xccii VDD VSS ibc y x x zp zn PD pdb ccii
+xrx x VSS rx
+
+* window comparators
+xcomplo VDD VSS vbn vl SENSE lo PD pdb comparator
+xcomphi VDD VSS vbn SENSE vh hi PD pdb comparator
+
+* latch, power-down logic and output buffer
+xcontrol VDD VSS PD lo hi chg chgb clamp pdb OUT control
+xsteer VDD VSS zp zn SENSE vl chg chgb clamp steer
+
+* estimated wire loads, 8 fF each on the long nets
+xwsense SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwvl vl VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwvh vh VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwzp zp VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwzn zn VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan of pitcap was reviewed before any circuit was drawn, by reviewers who had
+no part in it and who worked concrete cases by hand. A second reading of the plan
+added the last case below. This table keeps each failing case, what was done about
+it, and the bench or run that now covers it. A case that no run covers yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss, 1.1 V, 0 C and 10 pF, RX at its high corner and four slow comparator
+       delays put the period at 7.7 us, over the 7.5 us limit. RX had been sized
+       without the delays and the fixed capacitance on SENSE.
+     - serious
+     - RX is sized for the whole period at typical, delays and Cp included, and
+       each comparator is held to 120 ns at the slow corner.
+     - period row at every corner (osc bench); comparator delay printed by the
+       comparator bench at the slow corner
+   * - 2
+     - A comparator whose delay follows a square-root law in C bows 4 td by 78 to
+       95 ns from the 2-to-20 pF chord, for INL of 1.05 to 1.2%.
+     - serious
+     - Each comparator's delay must lie within 12 ns of its own chord at the
+       in-loop slopes, which an overdrive-limited decision gives.
+     - inl row at every corner; td_lo_bow_ns and td_hi_bow_ns of the comparator
+       bench
+   * - 3
+     - Between 1.1 and 1.3 V at 10 pF the ramp slope moves by 18%, so the delays
+       move the period by 44 to 58 ns. Opposite 2 mV comparator offsets and the
+       bulk junctions loading Y add 13 ns and 4.5 ns, for a 1.5 to 1.7% shift.
+     - serious
+     - Delay shift at most 5 ns for each comparator, window offset at most 1 mV,
+       dummies tied to their body net and the Y load budgeted.
+     - supply row at every corner; td_lo_shift_ns, td_hi_shift_ns and
+       offset_window_mv of the comparator bench; body currents of the ccii bench
+   * - 4
+     - The body of M2 met X inside the conveyor, and the sign-off supplies its own
+       cells, so no bench could break the loop to measure the phase margin.
+     - serious
+     - The conveyor brings its feedback input out as XF, tied to X at the top
+       level only. The loop bench injects between X and XF.
+     - phase_margin row in both configurations (loop bench)
+   * - 5
+     - At mid-ramp the Z+ replica and the Z- mirror see drain voltages far from
+       their diode sides. With 0.5 um devices I(Z)/I(X) moves by about 1% (68 ns)
+       over 1.1 to 1.3 V.
+     - serious
+     - Drains of each mirror pair matched near 0.625 VDD, or lengths long enough
+       to hold I(Z)/I(X) within 0.15% over the supply range.
+     - supply row; ratio_zp_shift_pct and ratio_zn_shift_pct of the ccii bench
+   * - 6
+     - One ramp moves 3 pC at 10 pF, so the shot noise of one device alone gives
+       163 ppm of period jitter, and other sources raise it further. The 100 ppm
+       stretch row would need a 0.8 V window.
+     - minor
+     - None within this architecture. The stretch row stays printed as unmet,
+       with its estimate.
+     - jitter bench (an estimate from .noise)
+   * - 7
+     - A transient without a maximum step takes the print step as its maximum in
+       ngspice, which would make the INL sweep about six times slower.
+     - minor
+     - Every transient gives its maximum step.
+     - every bench deck; CI run time
+   * - 8
+     - Y is 165 mV at 1.1 V and 195 mV at 1.3 V, so a fixed conveyor offset of
+       1 mV moves the period by 0.093% across the supply range. The bulk-driven
+       pair multiplies its threshold mismatch by gm/gmb when referred to Y, so a
+       few mV of random offset alone can break the 1% supply row on real dies,
+       while the supply row itself runs without mismatch.
+     - serious
+     - The input pair and its loads are sized for a small random offset at Y,
+       and a project row runs the supply bench under fixed-seed mismatch
+       against 1%.
+     - supply_mismatch row (supply bench, 10 samples at typical); x_offset_mv of
+       the ccii bench under mismatch
