@@ -36,7 +36,7 @@ vzn zn zndrive 0
 ezn zndrive 0 vdd 0 0.625
 
 .control
-save v(x) v(y) v(vddc) v(xdut.d1) v(xdut.d2) i(vrx) i(vzp) i(vzn) i(vconveyor) i(vy) i(vxf)
+save v(x) v(y) v(vddc) v(xdut.d1) v(xdut.d2) v(xdut.s3) v(xdut.s4) i(vrx) i(vzp) i(vzn) i(vconveyor) i(vy) i(vxf)
 
 * operating point at the corner supply
 op
@@ -47,6 +47,7 @@ let ibody_y_na = i(vy) * 1e9
 print x_offset_mv i_x_ua idd_ua ibody_y_na
 
 * junction currents of the bulk-driven devices and crossed-body loads
+* Each load's body junction is forward-biased by its source (after its degeneration) minus the other drain.
 * These device names hold on the schematic only.
 let ibody_mr_na = (@m.xdut.xmr.msky130_fd_pr__nfet_01v8[ibs] + @m.xdut.xmr.msky130_fd_pr__nfet_01v8[ibd]) * 1e9
 let ibody_m1_na = (@m.xdut.xm1.msky130_fd_pr__nfet_01v8[ibs] + @m.xdut.xm1.msky130_fd_pr__nfet_01v8[ibd]) * 1e9
@@ -54,8 +55,8 @@ let ibody_m2_na = (@m.xdut.xm2.msky130_fd_pr__nfet_01v8[ibs] + @m.xdut.xm2.msky1
 let ibody_m3_na = (@m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[ibs] + @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[ibd]) * 1e9
 let ibody_m4_na = (@m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[ibs] + @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[ibd]) * 1e9
 let ibody_xf_na = i(vxf) * 1e9
-let load_forward_mv = (v(vddc) - v(xdut.d1)) * 1e3
-let load_forward_other = (v(vddc) - v(xdut.d2)) * 1e3
+let load_forward_mv = (v(xdut.s3) - v(xdut.d2)) * 1e3
+let load_forward_other = (v(xdut.s4) - v(xdut.d1)) * 1e3
 if load_forward_other > load_forward_mv
   let load_forward_mv = load_forward_other
 end

@@ -13,7 +13,7 @@ foreach c 2 3 5 8 12 16 20
   reset
 
   * run to the fourth rising edge with 30% to spare
-  let stop = 1.3 * (8 + 3.3 * $c) * 1e-6
+  let stop = 1.3 * (25 + 3.3 * $c) * 1e-6
   tran 5n $&stop 0 5n
 
   * settled period between the third and fourth rising edges

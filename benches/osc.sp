@@ -8,7 +8,7 @@ vpd pddrive 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 
 .control
 save v(out) v(sense) v(vdd) i(vsupply)
-tran 5n 50u 0 5n
+tran 5n 70u 0 5n
 
 * settled period between the third and fourth rising edges
 let supply = v(vdd)[0]

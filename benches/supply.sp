@@ -12,7 +12,7 @@ foreach tenth 1 2 3
   let supply = 1 + $tenth / 10
   alterparam vdd = $&supply
   reset
-  tran 5n 50u 0 5n
+  tran 5n 70u 0 5n
 
   * settled period between the third and fourth rising edges
   let half = (1 + $tenth / 10) / 2

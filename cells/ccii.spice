@@ -2,42 +2,52 @@
 .subckt ccii VDD VSS IBC Y X XF ZP ZN PD PDB
 
 * input pair bias
-* W=5 L=5 on MR, M1, M2: 1:1 copies of IBC, small gate load so IBC charges in about 1 us
-XMR IBC IBC VSS Y sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* W=20 L=20 on MR, M1 and M2 for threshold match, referred to Y by gm/gmb of about 3.6
+XMR IBC IBC VSS Y sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * bulk-driven pair
-XM1 D1 IBC VSS Y sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XM2 D2 IBC VSS XF sky130_fd_pr__nfet_01v8 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM1 D1 IBC VSS Y sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XM2 D2 IBC VSS XF sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * loads with crossed bodies
-* W/L=20 keeps Vsg, the forward bias of each load's source junction, near 0.28 V at typical
-XM3 D1 G34 VDD D2 sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
-XM4 D2 G34 VDD D1 sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
-* 300 kohm gives gmb R near 0.4 at typical, which keeps the D1 and D2 pole above the loop's unity gain at the slow corner
-XR1 D1 G34 VSS sky130_fd_pr__res_high_po w=0.35 l=300
-XR2 D2 G34 VSS sky130_fd_pr__res_high_po w=0.35 l=300
+* W/L=20 keeps Vsg, the forward bias of each load's body junction, under 0.4 V at the slow corner.
+* RS3 and RS4 (1 Mohm, about 0.2 V) cut the loads' share of the offset by about 7.
+XRS3 VDD S3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRS4 VDD S4 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XM3 D1 G34 S3 D2 sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XM4 D2 G34 S4 D1 sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XR1 D1 G34 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XR2 D2 G34 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * second stage
-* Bodies on G34 give M9 to M11 the loads' threshold, so each copies half of M3's current.
-* Self-cascodes (L=0.5 upper devices) raise the gain of X3.
-XM9 S9 D1 VDD G34 sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* M9 to M11 are half-size copies of M3 with twice its degeneration, so they carry half its current.
+XRS9 VDD R9 VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+XM9 S9 D1 R9 G34 sky130_fd_pr__pfet_01v8_lvt w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
 XM9C N78 D1 S9 G34 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
-XM10 S10 D2 VDD G34 sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XRS10 VDD R10 VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+XM10 S10 D2 R10 G34 sky130_fd_pr__pfet_01v8_lvt w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
 XM10C X3 D2 S10 G34 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
-XM7 S7 N78 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XM7C N78 N78 S7 VSS sky130_fd_pr__nfet_01v8 w=32 l=2 as=9.28 ad=9.28 ps=64.58 pd=64.58
-XM8 S8 N78 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XM8C X3 N78 S8 VSS sky130_fd_pr__nfet_01v8 w=32 l=2 as=9.28 ad=9.28 ps=64.58 pd=64.58
+* RS7 and RS8 drop about 0.1 V and cut the mirror's share of the offset by about 4
+XRS7 E7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XM7 S7 N78 E7 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM7C N78 N78 S7 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XRS8 E8 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XM8 S8 N78 E8 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM8C X3 N78 S8 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * pull-down drive, in phase with X3
-XM11 NAB D2 VDD G34 sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XRS11 VDD R11 VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+XM11 NAB D2 R11 G34 sky130_fd_pr__pfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XM12 NAB NAB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * cascode bias
-* M13 at the current density of M14 and a wide M15 put M14's drain about one Vsg below VDD
-XM19 VC N78 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XM13 G13 G13 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.33 l=8 as=0.386 ad=0.386 ps=3.24 pd=3.24
-XM15 VC VC G13 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* VC sits about 0.45 V plus one Vsg below VDD, and part of that drop follows 0.15 VDD / RX
+* through M19 on the Z- mirror gate. M14 then sees about the same Vsd change over supply as
+* M21 at 0.625 VDD. M19S also keeps VC from resting at VDD after release, when U is still off.
+XRC VDD P15 VSS sky130_fd_pr__res_high_po w=0.35 l=3300
+XM15 VC VC P15 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM19 VC U VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM19S VC NAB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * X branch
 * L=4 on the pull-ups, a compromise between output resistance and the slew load on X3
@@ -45,8 +55,7 @@ XM14 A X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 p
 XM16 X VC A VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * quarter-size copy of M12, about 25 nA of class-AB idle current
 XM18 X NAB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* Cc about 1 pF, Miller across the output stage
-XCC X3 X sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCC X3 X sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * Z+ replica
 XM21 ZP X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -66,6 +75,21 @@ XM28 P1 U VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 p
 XM29 P2 U VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XM30 ZN T P2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
+* start-up kick
+* At release KICK rises and KICKB falls, and each cap below carries a slow bias node most of
+* the way to its operating point. The bias currents alone take over 20 us. The caps hold no
+* charge in power-down, and the inverters draw no static current.
+XKP KICK PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XKN KICK PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XKBP KICKB KICK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XKBN KICKB KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XCKIBC KICK IBC sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCKNAB KICK NAB sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCKN78 KICK N78 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCKG34 G34 KICKB sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XCKX3 X3 KICKB sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCKVC VC KICKB sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
 * power-down clamps
 * L=0.5 for low off leakage at the fast corner
 XS1 IBC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -77,17 +101,17 @@ XS6 NAB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 
 XS7 U PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * end dummies, drains and sources on their own well
-XDMR1 Y VSS Y Y sky130_fd_pr__nfet_01v8 w=1 l=5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XDM11 Y VSS Y Y sky130_fd_pr__nfet_01v8 w=1 l=5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XDM21 XF VSS XF XF sky130_fd_pr__nfet_01v8 w=1 l=5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XDM22 XF VSS XF XF sky130_fd_pr__nfet_01v8 w=1 l=5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XDMR1 Y VSS Y Y sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XDM11 Y VSS Y Y sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XDM21 XF VSS XF XF sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XDM22 XF VSS XF XF sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * well junctions, one p-well for each bulk-driven device
 * rs_int=0 because the default series resistance makes the diode current numerically noisy (uA steps)
-XDR Y VDD sky130_fd_pr__diode_pw2nd_05v5 area=81 perim=36 rs_int=0
-XD1 Y VDD sky130_fd_pr__diode_pw2nd_05v5 area=81 perim=36 rs_int=0
-XD2 XF VDD sky130_fd_pr__diode_pw2nd_05v5 area=81 perim=36 rs_int=0
-XDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=1200 perim=140
+XDR Y VDD sky130_fd_pr__diode_pw2nd_05v5 area=676 perim=104 rs_int=0
+XD1 Y VDD sky130_fd_pr__diode_pw2nd_05v5 area=676 perim=104 rs_int=0
+XD2 XF VDD sky130_fd_pr__diode_pw2nd_05v5 area=676 perim=104 rs_int=0
+XDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=3000 perim=220
 
 * estimated wire load on X3, which runs to the X, Z+ and Z- pull-ups
 XWIREX3 X3 VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2

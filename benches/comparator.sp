@@ -1,0 +1,280 @@
+* comparator delay, bow, supply shift, offset and recovery
+.include ../cells/bias.spice
+.include ../cells/divider.spice
+.include ../cells/comparator.spice
+.param vdd=1.2
+
+* ramp at the loop's own slope, 0.15 VDD / RX / (C + Cp)
+.param csense=10p rx=165k cfixed=1p
+.param slope={0.15*vdd/rx/(csense+cfixed)}
+.param tstart=0.3u
+.param lostart=0.75 loend=0.25 histart=0.5 hiend=1.0
+.param lotime={abs(loend-lostart)*vdd/slope} hitime={abs(hiend-histart)*vdd/slope}
+.param pdon=0
+
+* supplies, each comparator on its own source
+vsupply vdd 0 {vdd}
+vsupplylo vddlo 0 {vdd}
+vsupplyhi vddhi 0 {vdd}
+vibsupply ibsupply 0 {vdd}
+iib ibsupply ib 200n
+rib ibsupply ib 100meg
+vmid mid 0 {vdd/2}
+
+* power-down drive through 1 kohm
+vpd pddrive 0 {pdon*vdd}
+vpdb pdbdrive 0 {(1-pdon)*vdd}
+rpd pddrive pd 1k
+rpdb pdbdrive pdb 1k
+
+* bias and divider
+xbias vdd 0 ib pd pdb ibc vbn bias
+xdivider vdd 0 pdb ytap vl vh divider
+
+* conveyor bias output, sunk on the shared supply
+vibc ibc 0 0
+
+* sensor node for each comparator, ramp through the sensor's 1 kohm
+vramplo ramplo 0 dc {lostart*vdd} pwl(0 {lostart*vdd} {tstart} {lostart*vdd} {tstart+lotime} {loend*vdd})
+rsensorlo ramplo senselo 1k
+csenselo senselo 0 {cfixed}
+vramphi ramphi 0 dc {histart*vdd} pwl(0 {histart*vdd} {tstart} {histart*vdd} {tstart+hitime} {hiend*vdd})
+rsensorhi ramphi sensehi 1k
+csensehi sensehi 0 {cfixed}
+
+* lower and upper comparators
+xlower vddlo 0 vbn vl senselo lo pd pdb comparator
+xupper vddhi 0 vbn sensehi vh hi pd pdb comparator
+
+* OUT loads, wire estimate and a latch input gate on a separate supply
+clo lo 0 3f
+chi hi 0 3f
+xlgn lgate lo 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xlgp lgate lo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xhgn hgate hi 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xhgp hgate hi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+
+.control
+save v(senselo) v(sensehi) v(vl) v(vh) v(lo) v(hi) v(mid) i(vsupplylo) i(vsupplyhi)
+
+* results live in the const plot, created before the first analysis
+setplot const
+let vddcorner = 0
+let failures = 0
+let k = 0
+let tdlo = vector(7)
+let tdhi = vector(7)
+let shiftlo = vector(2)
+let shifthi = vector(2)
+let idd_idle_ua = 0
+let idd_high_ua = 0
+let idd_upper_idle_ua = 0
+let idd_upper_high_ua = 0
+let td_lo_wake_ns = 0
+let td_hi_wake_ns = 0
+let wakelomin = 0
+let wakehimax = 0
+let vlnow = 0
+let vhnow = 0
+let offset_lo_mv = 0
+let offset_hi_mv = 0
+let idd_pd_na = 0
+let lopd = 0
+op
+let const.vddcorner = v(mid) * 2
+setplot const
+
+* delay over C at the corner supply
+compose cvalues values 2 3 5 8 12 16 20
+while k < 7
+  let cfarad = cvalues[k] * 1e-12
+  alterparam csense = $&cfarad
+  let slopenow = 0.15 * vddcorner / 165e3 / (cfarad + 1e-12)
+  let tstop = 0.3e-6 + 0.25 * vddcorner / slopenow + 400e-9
+  let tfrom = tstop - 100e-9
+  reset
+  tran 2n $&tstop 0 2n
+  meas tran crosslo when v(senselo)=v(vl) fall=1
+  meas tran crosshi when v(sensehi)=v(vh) rise=1
+  meas tran outlo when v(lo)=v(mid) rise=1
+  meas tran outhi when v(hi)=v(mid) rise=1
+  meas tran ilo_idle avg i(vsupplylo) from=0.1u to=0.3u
+  meas tran ilo_high avg i(vsupplylo) from=$&tfrom to=$&tstop
+  meas tran ihi_idle avg i(vsupplyhi) from=0.1u to=0.3u
+  meas tran ihi_high avg i(vsupplyhi) from=$&tfrom to=$&tstop
+  let const.tdlo[const.k] = (outlo - crosslo) * 1e9
+  let const.tdhi[const.k] = (outhi - crosshi) * 1e9
+  if outlo < crosslo
+    let const.failures = const.failures + 1
+  end
+  if outhi < crosshi
+    let const.failures = const.failures + 1
+  end
+  if const.k = 0
+    let const.idd_idle_ua = -ilo_idle * 1e6
+    let const.idd_high_ua = -ilo_high * 1e6
+    let const.idd_upper_idle_ua = -ihi_idle * 1e6
+    let const.idd_upper_high_ua = -ihi_high * 1e6
+  end
+  setplot const
+  let cnow = cvalues[k]
+  let tdlonow = tdlo[k]
+  let tdhinow = tdhi[k]
+  echo "comparator: $&cnow pF done, lower $&tdlonow ns, upper $&tdhinow ns"
+  let k = k + 1
+end
+let td_lo_2p_ns = tdlo[0]
+let td_lo_3p_ns = tdlo[1]
+let td_lo_5p_ns = tdlo[2]
+let td_lo_8p_ns = tdlo[3]
+let td_lo_12p_ns = tdlo[4]
+let td_lo_16p_ns = tdlo[5]
+let td_lo_20p_ns = tdlo[6]
+let td_hi_2p_ns = tdhi[0]
+let td_hi_3p_ns = tdhi[1]
+let td_hi_5p_ns = tdhi[2]
+let td_hi_8p_ns = tdhi[3]
+let td_hi_12p_ns = tdhi[4]
+let td_hi_16p_ns = tdhi[5]
+let td_hi_20p_ns = tdhi[6]
+print td_lo_2p_ns td_lo_3p_ns td_lo_5p_ns td_lo_8p_ns td_lo_12p_ns td_lo_16p_ns td_lo_20p_ns
+print td_hi_2p_ns td_hi_3p_ns td_hi_5p_ns td_hi_8p_ns td_hi_12p_ns td_hi_16p_ns td_hi_20p_ns
+
+* bow, largest distance from the 2 to 20 pF chord
+let chordlo = tdlo[0] + (tdlo[6] - tdlo[0]) * (cvalues - 2) / 18
+let chordhi = tdhi[0] + (tdhi[6] - tdhi[0]) * (cvalues - 2) / 18
+let td_lo_bow_ns = vecmax(abs(tdlo - chordlo))
+let td_hi_bow_ns = vecmax(abs(tdhi - chordhi))
+print td_lo_bow_ns td_hi_bow_ns
+
+* supply current of one comparator, idle (OUT low) and after its decision
+let idd_ua = idd_idle_ua
+if idd_high_ua > idd_ua
+  let idd_ua = idd_high_ua
+end
+let idd_upper_ua = idd_upper_idle_ua
+if idd_upper_high_ua > idd_upper_ua
+  let idd_upper_ua = idd_upper_high_ua
+end
+print idd_ua idd_idle_ua idd_high_ua idd_upper_ua
+
+* recovery from 0 V at wake-up, both sensor nodes on the 2 pF slope
+* LO must stay high until VL is crossed, and HI low until VH is crossed.
+alterparam csense = 2p
+alterparam lostart = 0
+alterparam loend = 1.0
+alterparam histart = 0
+alterparam hiend = 1.0
+let slopenow = 0.15 * vddcorner / 165e3 / 3e-12
+let tstop = 0.3e-6 + 0.75 * vddcorner / slopenow + 400e-9
+reset
+tran 2n $&tstop 0 2n
+meas tran wakecrosslo when v(senselo)=v(vl) rise=1
+meas tran wakecrosshi when v(sensehi)=v(vh) rise=1
+meas tran wakeoutlo when v(lo)=v(mid) fall=1
+meas tran wakeouthi when v(hi)=v(mid) rise=1
+meas tran wakelomin min v(lo) from=50n to=$&wakecrosslo
+meas tran wakehimax max v(hi) from=50n to=$&wakecrosshi
+let const.td_lo_wake_ns = (wakeoutlo - wakecrosslo) * 1e9
+let const.td_hi_wake_ns = (wakeouthi - wakecrosshi) * 1e9
+let const.wakelomin = wakelomin
+let const.wakehimax = wakehimax
+setplot const
+if wakelomin < vddcorner / 2
+  let failures = failures + 1
+end
+if wakehimax > vddcorner / 2
+  let failures = failures + 1
+end
+if td_lo_wake_ns < 0
+  let failures = failures + 1
+end
+if td_hi_wake_ns < 0
+  let failures = failures + 1
+end
+print td_lo_wake_ns td_hi_wake_ns
+echo "comparator: wake-up ramp done"
+
+* window offset from a DC sweep of each sensor node, 10 uV steps
+* Offsets are sensor-node trip points against their own taps, so a
+* positive window offset widens the window.
+alterparam lostart = 0.5
+alterparam histart = 0.75
+reset
+op
+let const.vlnow = v(vl)
+let const.vhnow = v(vh)
+setplot const
+let lofrom = vlnow - 0.01
+let loto = vlnow + 0.01
+let hifrom = vhnow - 0.01
+let hito = vhnow + 0.01
+dc vramplo $&lofrom $&loto 10u
+meas dc triplo when v(lo)=v(mid) cross=1
+let const.offset_lo_mv = (triplo - const.vlnow) * 1e3
+setplot const
+dc vramphi $&hifrom $&hito 10u
+meas dc triphi when v(hi)=v(mid) cross=1
+let const.offset_hi_mv = (triphi - const.vhnow) * 1e3
+setplot const
+let offset_window_mv = offset_hi_mv - offset_lo_mv
+print offset_lo_mv offset_hi_mv offset_window_mv
+echo "comparator: offsets done"
+
+* delay shift at 10 pF between 1.1 V and 1.3 V, slope and taps scaled
+alterparam csense = 10p
+alterparam lostart = 0.75
+alterparam loend = 0.25
+alterparam histart = 0.5
+alterparam hiend = 1.0
+compose supplies values 1.1 1.3
+let k = 0
+while k < 2
+  let vnow = supplies[k]
+  alterparam vdd = $&vnow
+  let slopenow = 0.15 * vnow / 165e3 / 11e-12
+  let tstop = 0.3e-6 + 0.25 * vnow / slopenow + 400e-9
+  reset
+  tran 2n $&tstop 0 2n
+  meas tran crosslo when v(senselo)=v(vl) fall=1
+  meas tran crosshi when v(sensehi)=v(vh) rise=1
+  meas tran outlo when v(lo)=v(mid) rise=1
+  meas tran outhi when v(hi)=v(mid) rise=1
+  let const.shiftlo[const.k] = (outlo - crosslo) * 1e9
+  let const.shifthi[const.k] = (outhi - crosshi) * 1e9
+  if outlo < crosslo
+    let const.failures = const.failures + 1
+  end
+  if outhi < crosshi
+    let const.failures = const.failures + 1
+  end
+  setplot const
+  echo "comparator: 10 pF at $&vnow V done"
+  let k = k + 1
+end
+let td_lo_10p_1v1_ns = shiftlo[0]
+let td_lo_10p_1v3_ns = shiftlo[1]
+let td_hi_10p_1v1_ns = shifthi[0]
+let td_hi_10p_1v3_ns = shifthi[1]
+let td_lo_shift_ns = abs(shiftlo[1] - shiftlo[0])
+let td_hi_shift_ns = abs(shifthi[1] - shifthi[0])
+print td_lo_10p_1v1_ns td_lo_10p_1v3_ns td_hi_10p_1v1_ns td_hi_10p_1v3_ns
+print td_lo_shift_ns td_hi_shift_ns
+
+* power-down current of one comparator at the corner supply
+alterparam vdd = $&vddcorner
+alterparam pdon = 1
+reset
+tran 10n 2u 0 10n
+meas tran ipd avg i(vsupplylo) from=1.5u to=2u
+meas tran lopd max v(lo) from=1.5u to=2u
+let const.idd_pd_na = -ipd * 1e9
+let const.lopd = lopd
+setplot const
+if lopd > 0.1
+  let failures = failures + 1
+end
+print idd_pd_na
+print failures
+.endc
+.end

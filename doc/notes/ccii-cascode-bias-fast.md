@@ -11,3 +11,5 @@ The cascode gate VC comes from the diode stack M13 and M15. M13 was a narrow dev
 ## Fix
 
 M13 is now W=1.33, L=8 at 100 nA (M19 copies the full N78 current), close to the current density of M14, and M15 is wide (W=16, L=1) so that VC sits about two threshold voltages below VDD. The Z+ ratio at the fast corner is now 1.004 at 1.1 V and 1.010 at 1.3 V (signoff sim, ccii bench, schematic). The remaining supply shift is kept in its own note.
+
+M13 was later removed when VC was made from a resistor and a diode fed partly by a copy of the X current. The note on the Z+ ratio over supply describes that bias, and the fast corner still meets the ratio there.

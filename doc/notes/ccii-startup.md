@@ -1,17 +1,31 @@
 # Conveyor: slow wake-up
 
-## What fails
+## What failed
 
-In the conveyor bench, PD is released at 2 us and X reaches 99% of its settled value 23 us later at typical, 25 us at slow and 23 us at fast (signoff sim, ccii bench, schematic). The target for the conveyor is about 3 us. This is still open.
+In the first cut, PD was released at 2 us in the conveyor bench and X reached 99% of its settled value 23 us later at typical, 25 us at slow and 23 us at fast (signoff sim, ccii bench, schematic).
 
 ## Cause
 
-Three delays add up, seen in private transient runs of the bench deck at the fast corner:
+Three delays added up, seen in private transient runs of the bench deck:
 
-- IBC charges the gates of MR, M1 and M2 from 0 V with the 200 nA of the bias block, about 1 us with W=5, L=5 (it was 4 us at W=10, L=10).
-- When Y rises from 0 V, the p-wells of MR and M1 couple D1 and D2 above VDD, and the D nodes return only through the pair current. The self-cascoded second stage is starved while D1 and D2 sit within 0.15 V of VDD.
-- X3 starts at VDD (its power-down clamp) and must slew about 0.5 V through Cc (1 pF) and the three pull-up gates with the second-stage current of about 100 nA.
+- IBC charged the gates of MR, M1 and M2 from 0 V with the 200 nA of the bias block.
+- N78 and NAB, the gates of the second-stage and class-AB mirrors (over 2 pF on N78), charged from VSS on about 100 nA.
+- X3 slewed about 0.6 V down from its power-down clamp on the second-stage current, through Cc and the three pull-up gates.
 
-## Next steps
+While IBC was still low, the pair drew no current and D1, D2 and G34 floated up to 0.35 V above VDD, which then had to discharge before the second stage could work.
 
-A start-up aid that presets X3 and the D nodes near their operating points at release, or a slew boost in the second stage, must be added without losing the phase margin. Until then the first-edge row of the oscillator carries most of this delay.
+## Fix
+
+A start-up kick was added. Two small inverters make KICK (rising at release) and KICKB (falling at release) from PD, and MIM caps from them carry IBC, N78, NAB, G34, X3 and VC most of the way to their operating points in about 50 ns. The caps hold no charge in power-down and the inverters draw no static current, so the power-down row is unchanged (6.8 nA for the whole macro at fast, signoff sim, powerdown bench, schematic). N78 was also made smaller (M7 and M8 at W=4, L=4), because its degeneration now carries the matching.
+
+| Corner | X within 1% after release (ccii bench) | first edge (wakeup bench) |
+|---|---|---|
+| typical | 13.2 us | 8 to 10 us, see below |
+| slow | 17.3 us | 17.9 us |
+| fast | overshoots at 0.5 us, settles near 10 us | about 5.6 us, see below |
+
+These are schematic figures from signoff sim (ccii and wakeup benches). At typical and fast, the wakeup bench now reports an edge a few nanoseconds after release, so its first_edge_us and second_period_error_pct are not usable there. The glitch has its own note. With the two glitch edges skipped, a private run of the wakeup deck at fast gave its first real edge 5.6 us after release and a second full period 0.41% from the settled period.
+
+## Still open
+
+X reaches about 94% of its final value within 3 us at typical, but the last few percent take about 10 us more. The cascode gate VC and the common-mode node G34 of the loads both settle with time constants of several microseconds. At the slow corner the X3 kick is too small and X3 slews for about 10 us. A slew boost in the second stage, or kick sizes that track the corner, would be needed to reach about 5 us at every corner.

@@ -1,13 +1,23 @@
 # Conveyor: Z+ ratio moves with supply
 
-## What fails
+## What failed
 
-The conveyor bench holds ZP at 0.625 VDD and prints the change of I(ZP)/I(X) from 1.1 V to 1.3 V: 0.40% at typical, -0.32% at slow and 0.52% at fast, against 0.15% (signoff sim, ccii bench, schematic). The Z- ratio moves by 0.03% to 0.14% and meets its target. This is still open.
+With Z held at 0.625 VDD, I(ZP)/I(X) in the first cut changed by 0.40% at typical, -0.32% at slow and 0.52% at fast between 1.1 V and 1.3 V, against 0.15% (signoff sim, ccii bench, schematic).
 
 ## Cause
 
-The Z+ pull-up M21 has no cascode (there is no headroom for one), so its drain-source voltage is 0.375 VDD and grows by 75 mV over the supply range. M14 in the X branch is cascoded with a gate that follows VDD, so its drain-source voltage stays nearly constant. At L=4 the low-threshold PMOS output conductance turns the 75 mV difference into 0.3% to 0.5%. L=16 reduced the shift to 0.22% at typical but made the X3 gate load about 13 pF, which made wake-up far slower.
+The Z+ pull-up M21 has no cascode, so its drain-source voltage is 0.375 VDD and grows by 75 mV over the supply range. The cascode gate VC of the X branch sat a fixed voltage below VDD, so M14 kept a nearly constant drain-source voltage.
 
-## Next steps
+## Fix
 
-Bias the X branch cascode from a node that moves by about 0.625 of the supply change (for example a tap of the divider), so that M14 and M21 see the same drain-source change, and then shorten the pull-ups again.
+VC is now made by a resistor RC (1.6 Mohm) and a diode M15 from VDD, fed by two sinks. M19, on the Z- mirror gate, carries a current that follows 0.15 VDD / RX, so its share of the drop across RC scales with VDD and is ratiometric in the resistor corner. M19S, on NAB, carries a steady current. The mix sets the drain-source change of M14 over supply close to that of M21.
+
+A first version with all the RC current from M19 overshot to -0.45% at typical and -0.66% at slow. With RC halved instead, M14 was pushed near triode and the ratio moved by -7%.
+
+| Corner | ratio_zp_shift_pct | ratio_zn_shift_pct |
+|---|---|---|
+| typical | 0.092 | 0.059 |
+| slow | 0.052 | 0.072 |
+| fast | 0.119 | 0.063 |
+
+These are schematic figures from signoff sim, ccii bench. In the mismatch run at typical, the Z+ shift has a sigma of 0.15% over 20 samples, so single dies can still reach 0.3%.
