@@ -81,10 +81,13 @@ print ratio_zp_1v1 ratio_zp_1v3 ratio_zn_1v1 ratio_zn_1v3 ratio_zp_shift_pct rat
 tran 10n 40u 0 10n
 meas tran idd_pd avg i(vconveyor) from=1.5u to=1.95u
 meas tran x_final avg v(x) from=38u to=40u
-let x_settled = x_final * 0.99
-meas tran x_ready when v(x)=$&x_settled rise=1 from=2u
 let powerdown_na = idd_pd * 1e9
-let startup_us = (x_ready - 2u) * 1e6
+
+* settle time, the last sample outside a 1% band around the final value
+* A vector expression is used because a meas that finds no crossing stops the run.
+let x_outside = abs(v(x) - x_final) gt 0.01 * x_final
+let startup_us = (vecmax(time * x_outside) - 2u) * 1e6
+
 print powerdown_na startup_us
 .endc
 .end

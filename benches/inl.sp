@@ -12,18 +12,20 @@ foreach c 2 3 5 8 12 16 20
   alterparam csense = $c{p}
   reset
 
-  * run to the fourth rising edge with 30% to spare
-  let stop = 1.3 * (25 + 3.3 * $c) * 1e-6
+  * settle for 30 us and two periods, then run for three more
+  let settle = (30 + 1.3 * $c) * 1e-6
+  let stop = settle + 3 * (0.62 * $c + 0.8) * 1e-6
   tran 5n $&stop 0 5n
 
-  * settled period between the third and fourth rising edges
+  * settled period between the first two rising edges after that
   let half = v(vdd)[0] / 2
-  let rise3 = -1
-  let rise4 = -1
-  meas tran rise3 when v(out)=$&half rise=3
-  meas tran rise4 when v(out)=$&half rise=4
-  if rise3 > 0 & rise4 > rise3
-    let period = (rise4 - rise3) * 1e6
+  let settle = (30 + 1.3 * $c) * 1e-6
+  let rise_first = -1
+  let rise_next = -1
+  meas tran rise_first when v(out)=$&half rise=1 from=$&settle
+  meas tran rise_next when v(out)=$&half rise=2 from=$&settle
+  if rise_first > 0 & rise_next > rise_first
+    let period = (rise_next - rise_first) * 1e6
     echo "period_$c{p_us} = $&period"
   else
     echo "period_$c{p_us} = failed"

@@ -55,7 +55,8 @@ XM14 A X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 p
 XM16 X VC A VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * quarter-size copy of M12, about 25 nA of class-AB idle current
 XM18 X NAB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XCC X3 X sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* W=L=8 for loop bandwidth, which sets the last percent of wake-up; PM stays above 60 deg
+XCC X3 X sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * Z+ replica
 XM21 ZP X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -78,7 +79,8 @@ XM30 ZN T P2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd
 * start-up kick
 * At release KICK rises and KICKB falls, and each cap below carries a slow bias node most of
 * the way to its operating point. The bias currents alone take over 20 us. The caps hold no
-* charge in power-down, and the inverters draw no static current.
+* charge in power-down, and the inverters draw no static current. VC has no kick, because it
+* follows U and NAB within a few microseconds and a kick only made it overshoot.
 XKP KICK PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XKN KICK PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XKBP KICKB KICK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -88,7 +90,6 @@ XCKNAB KICK NAB sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XCKN78 KICK N78 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCKG34 G34 KICKB sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 XCKX3 X3 KICKB sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-XCKVC VC KICKB sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * power-down clamps
 * L=0.5 for low off leakage at the fast corner

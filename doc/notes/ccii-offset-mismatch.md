@@ -31,3 +31,5 @@ These are schematic figures from signoff sim, ccii bench, `--samples 20`. The se
 ## Still open
 
 The sigma is slightly above 1.5 mV. The sensitivity run gives the pair and the loads about 0.6 mV each and the N78 mirror 0.4 mV each. The next levers are M7 and M8 back at W=8, L=8 (at the cost of N78 wake-up) and a larger pair. The Z ratio spread comes from the W=8, L=4 low-threshold pull-ups and is trimmed with the gain.
+
+A later run with M7 and M8 at W=8, L=8 (the smaller Cc of the start-up note in place) gave a sigma of 1.57 mV over the same 20 samples, a phase margin of 64.8 degrees at slow, and startup_us of 13.0, 14.3 and 11.0 us at typical, slow and fast (signoff sim, ccii and loop benches, schematic, private copy of the tree). It was not taken, because it slows the wake-up by about 1 us and still misses 1.5 mV.
