@@ -18,5 +18,9 @@ signoff:
 	signoff run signoff/pitcap.toml
 	signoff run signoff/ccii.toml
 
+# Plot the period curves of the last whole sign-off run into doc/
+plots:
+	$(PYTHON) doc/plot_period.py
+
 clean:
 	rm -rf build

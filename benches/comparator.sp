@@ -1,4 +1,4 @@
-* comparator delay, bow, supply shift, offset and recovery
+* comparator delay, bow, supply shift, offset, recovery and power-down release
 .include ../cells/bias.spice
 .include ../cells/divider.spice
 .include ../cells/comparator.spice
@@ -10,7 +10,7 @@
 .param tstart=0.3u
 .param lostart=0.75 loend=0.25 histart=0.5 hiend=1.0
 .param lotime={abs(loend-lostart)*vdd/slope} hitime={abs(hiend-histart)*vdd/slope}
-.param pdon=0
+.param pdon=0 pdlate=0 trelease=1u
 
 * supplies, each comparator on its own source
 vsupply vdd 0 {vdd}
@@ -21,9 +21,9 @@ iib ibsupply ib 200n
 rib ibsupply ib 100meg
 vmid mid 0 {vdd/2}
 
-* power-down drive through 1 kohm
-vpd pddrive 0 {pdon*vdd}
-vpdb pdbdrive 0 {(1-pdon)*vdd}
+* power-down drive through 1 kohm, 10 ns edges at trelease
+vpd pddrive 0 pwl(0 {pdon*vdd} {trelease} {pdon*vdd} {trelease+10n} {pdlate*vdd})
+vpdb pdbdrive 0 pwl(0 {(1-pdon)*vdd} {trelease} {(1-pdon)*vdd} {trelease+10n} {(1-pdlate)*vdd})
 rpd pddrive pd 1k
 rpdb pdbdrive pdb 1k
 
@@ -80,6 +80,9 @@ let offset_lo_mv = 0
 let offset_hi_mv = 0
 let idd_pd_na = 0
 let lopd = 0
+let release_lo_glitch_ns = 0
+let release_hi_glitch_ns = 0
+let release_lo_valid_ns = 0
 op
 let const.vddcorner = v(mid) * 2
 setplot const
@@ -261,9 +264,45 @@ let td_hi_shift_ns = abs(shifthi[1] - shifthi[0])
 print td_lo_10p_1v1_ns td_lo_10p_1v3_ns td_hi_10p_1v1_ns td_hi_10p_1v3_ns
 print td_lo_shift_ns td_hi_shift_ns
 
-* power-down current of one comparator at the corner supply
+* power-down release with both sensor nodes at 0 V
+* The bias and the taps start from VSS, as in the oscillator. HI must stay
+* low throughout. LO must rise once, when its decision is valid, so any
+* time that it spends high before its last rising edge counts as a glitch.
 alterparam vdd = $&vddcorner
 alterparam pdon = 1
+alterparam pdlate = 0
+alterparam lostart = 0
+alterparam loend = 0
+alterparam histart = 0
+alterparam hiend = 0
+reset
+tran 1n 4u 0 1n
+let loabove = v(lo) gt v(mid)
+let hiabove = v(hi) gt v(mid)
+meas tran lovalid when v(lo)=v(mid) rise=last
+* stop 2 ns short of the final edge, which the integral would otherwise
+* count as a sliver of one time step
+let loto = lovalid - 2e-9
+meas tran loglitch integ loabove from=1u to=$&loto
+meas tran higlitch integ hiabove from=1u to=4u
+meas tran loend find v(lo) at=4u
+let const.release_lo_glitch_ns = loglitch * 1e9
+let const.release_hi_glitch_ns = higlitch * 1e9
+let const.release_lo_valid_ns = (lovalid - 1.01e-6) * 1e9
+let const.lopd = loend
+setplot const
+if lopd < vddcorner / 2
+  let failures = failures + 1
+end
+print release_lo_glitch_ns release_hi_glitch_ns release_lo_valid_ns
+echo "comparator: power-down release done"
+
+* power-down current of one comparator at the corner supply
+alterparam pdlate = 1
+alterparam lostart = 0.75
+alterparam loend = 0.25
+alterparam histart = 0.5
+alterparam hiend = 1.0
 reset
 tran 10n 2u 0 10n
 meas tran ipd avg i(vsupplylo) from=1.5u to=2u

@@ -60,4 +60,15 @@ XSB B PDB VDDSW VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1
 XSM C1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XSC C PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XSD D PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* release hold
+* HOLD is charged to VDD in power-down and keeps D low after release until
+* one bias unit has discharged it, about 1 us at 50 nA into 50 fF. Without
+* it, D floated up through XQ while the tail was still starved and OUT
+* pulsed high. The timing follows the bias current, so the hold ends only
+* once the tail runs.
+XHC HOLD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XHT HOLD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XHCAP HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XHD2 D HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 .ends

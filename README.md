@@ -1,0 +1,66 @@
+# pitcap
+
+pitcap is a capacitance-to-period hard macro in SKY130. It turns a 2 to 20 pF sensor capacitance into a square wave whose period grows by about 0.6 us per pF, from a 1.1 to 1.3 V supply over 0 to 70 C, with a power-down pin and a defined wake-up. It serves a humidity and pressure sensor chip, which trims the gain.
+
+The macro is a relaxation oscillator. A second-generation current conveyor copies Y = 0.15 VDD onto X, where it drives RX (about 166 kohm of res_high_po) to VSS. A replica of the X branch sources that current into the sensor (Z+), and a mirrored copy sinks it (Z-). Two continuous-time comparators compare SENSE with taps at 0.5 VDD and 0.75 VDD of the same divider and set and reset a latch, which steers Z+ or Z- onto SENSE. Both the current and the window scale with VDD, so the period is set by the sensor, RX and the divider ratios:
+
+    T = 2 C (VH - VL) / I + 2 (tdL + tdH) = (10/3) RX (C + Cp) + 2 (tdL + tdH)
+
+The conveyor's amplifier uses a tail-less NMOS input pair driven through its bodies, in deep n-well, with local positive feedback through the crossed bodies of its PMOS loads, so that Y can sit near ground. Every block is transistor-level SPICE. Nothing is drawn yet.
+
+## Block diagram
+
+                      VDD
+                       |
+       PD --+---> [divider] --Y--------------+
+            |        |VL  |VH                |
+            |        |    |             +----v----------------+
+       IB --+-> [bias] --IBC----------->| ccii                |--X--[rx]--VSS
+            |        |VBN               | bulk-driven OTA,    |
+            |        |                  | class-AB X stage,   |
+            |        |                  | Z+ replica, Z- copy |
+            |        |                  +--ZP-------ZN--------+
+            |        |                     |         |
+            |  [comparator lo] <--+     [steer]------+
+            |  [comparator hi] <--+------- | -------------- SENSE --[sensor]
+            |        | LO   | HI           | CHG CHGB CLAMP
+            +---> [control: SR latch, power-down logic, output buffer] --> OUT
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.1 to 1.3 V, 1.2 V nominal |
+| VSS | ground | |
+| IB | current in | 200 nA bias current into the pin |
+| PD | digital in | power-down, active high, VDD levels |
+| SENSE | analog | sensor terminal, 2 to 20 pF to VSS |
+| OUT | digital out | square wave into 1 pF; low while SENSE charges |
+
+With PD high the divider is opened, every bias is off, SENSE is tied to the lower tap (then at VSS) and OUT is low. IB still flows into its pin. After PD falls, SENSE charges from 0 V and the first rising edge of OUT comes when it reaches the upper tap. Periods are measured between rising edges of OUT.
+
+## Results
+
+RESULTS
+
+## Using it
+
+You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with pytest, and the sign-off command `signoff`, which the project uses for every corner run and judges every row of the specification with. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make sim` | simulates the whole oscillator at 10 pF at the typical corner and prints its period and power |
+| `make test` | runs the unit tests of the project's own measurements (INL, supply shift, jitter estimate) |
+
+`make signoff` runs both configurations at every corner, as CI does, and `make plots` redraws `doc/period.png` from the last whole run. `.ci/run` installs what CI needs, runs `make test`, runs `signoff run` on `signoff/pitcap.toml` and `signoff/ccii.toml`, and prints `signoff/pending`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `cells/` | one hand-written subcircuit a block, and `pitcap.spice`, which wires them |
+| `benches/` | plain ngspice decks, one a row or block, and `measure.py`, the INL, supply and jitter figures taken from their logs |
+| `signoff/` | the sign-off configurations, the locked limits of the specification and `pending`, the open items |
+| `tests/` | unit tests of `measure.py`, with their inputs in `tests/cases/` |
+| `doc/design_review.rst` | the cases found in review and what covers each |
+| `doc/notes/` | one note for each design failure met so far, with its cause and fix |
