@@ -20,6 +20,7 @@ pitcap bias, divider, control and steer blocks
 .param tlo4={thi4+2.5u*vdd}
 .param tpd={tlo4+3u*vdd}
 .param tedge=10n
+.param tsharp=1n
 .param tpulse=200n
 .param iz=1.1u
 
@@ -39,19 +40,56 @@ RIB ibsupply ib 100Meg
 VPDSRC pdsrc 0 PWL(0 {vdd} {trun} {vdd} {trun+tedge} 0 {tpd} 0 {tpd+tedge} {vdd})
 RPD pdsrc pd 1k
 
-* stand in for the comparators with short pulses through 1 kohm
+* copy the comparator output stage, so LO and HI get the edges of the loop
+.subckt compout VDD IN OUT
+XI1N MID IN 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XI1P MID IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XI2N OUT MID 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XI2P OUT MID VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+.ends
+
+* time the latch at one fixed supply
+* SENSE is held mid-window and the Z outputs carry the ramp current, so the
+* steer block loads CHG and CHGB as in the loop.
+.subckt latchrig VDD PDSRC LOSRC HISRC LO HI CHG CHGB OUT params: supply=1.2
+XLODRV VDD LOSRC LO compout
+XHIDRV VDD HISRC HI compout
+RPD PDSRC PD 1k
+XCTL VDD 0 PD LO HI CHG CHGB CLAMP PDB OUT control
+XSTEER VDD 0 ZP ZN SENSE VL CHG CHGB CLAMP steer
+VSENSE SENSE 0 {0.625*supply}
+VVL VL 0 {0.5*supply}
+IZP VDD ZP 1.1u
+IZN ZN 0 1.1u
+COUT OUT 0 1p
+.ends
+
+* run the latch at 1.1 V and 1.3 V, reset at 0.5 and 1.5 us, set at 1.0 and 2.0 us
+VRIG11 rig11 0 1.1
+VPD11 pd11 0 PWL(0 1.1 0.2u 1.1 0.21u 0)
+VHI11 hi11src 0 PWL(0 0 0.5u 0 0.501u 1.1 0.7u 1.1 0.701u 0 1.5u 0 1.501u 1.1 1.7u 1.1 1.701u 0)
+VLO11 lo11src 0 PWL(0 0 1.0u 0 1.001u 1.1 1.2u 1.1 1.201u 0 2.0u 0 2.001u 1.1 2.2u 1.1 2.201u 0)
+XRIG11 rig11 pd11 lo11src hi11src lo11 hi11 chg11 chgb11 out11 latchrig supply=1.1
+VRIG13 rig13 0 1.3
+VPD13 pd13 0 PWL(0 1.3 0.2u 1.3 0.21u 0)
+VHI13 hi13src 0 PWL(0 0 0.5u 0 0.501u 1.3 0.7u 1.3 0.701u 0 1.5u 0 1.501u 1.3 1.7u 1.3 1.701u 0)
+VLO13 lo13src 0 PWL(0 0 1.0u 0 1.001u 1.3 1.2u 1.3 1.201u 0 2.0u 0 2.001u 1.3 2.2u 1.3 2.201u 0)
+XRIG13 rig13 pd13 lo13src hi13src lo13 hi13 chg13 chgb13 out13 latchrig supply=1.3
+
+* stand in for the comparators with short pulses through their output stage
+VDDDRV vdddrv 0 {vdd}
 VHISRC hisrc 0 PWL(0 0
-+ {thi1} 0 {thi1+tedge} {vdd} {thi1+tpulse} {vdd} {thi1+tpulse+tedge} 0
-+ {thi2} 0 {thi2+tedge} {vdd} {thi2+tpulse} {vdd} {thi2+tpulse+tedge} 0
-+ {thi3} 0 {thi3+tedge} {vdd} {thi3+tpulse} {vdd} {thi3+tpulse+tedge} 0
-+ {thi4} 0 {thi4+tedge} {vdd} {thi4+tpulse} {vdd} {thi4+tpulse+tedge} 0)
-RHI hisrc hi 1k
++ {thi1} 0 {thi1+tsharp} {vdd} {thi1+tpulse} {vdd} {thi1+tpulse+tsharp} 0
++ {thi2} 0 {thi2+tsharp} {vdd} {thi2+tpulse} {vdd} {thi2+tpulse+tsharp} 0
++ {thi3} 0 {thi3+tsharp} {vdd} {thi3+tpulse} {vdd} {thi3+tpulse+tsharp} 0
++ {thi4} 0 {thi4+tsharp} {vdd} {thi4+tpulse} {vdd} {thi4+tpulse+tsharp} 0)
+XHIDRV vdddrv hisrc hi compout
 VLOSRC losrc 0 PWL(0 0
-+ {tlo1} 0 {tlo1+tedge} {vdd} {tlo1+tpulse} {vdd} {tlo1+tpulse+tedge} 0
-+ {tlo2} 0 {tlo2+tedge} {vdd} {tlo2+tpulse} {vdd} {tlo2+tpulse+tedge} 0
-+ {tlo3} 0 {tlo3+tedge} {vdd} {tlo3+tpulse} {vdd} {tlo3+tpulse+tedge} 0
-+ {tlo4} 0 {tlo4+tedge} {vdd} {tlo4+tpulse} {vdd} {tlo4+tpulse+tedge} 0)
-RLO losrc lo 1k
++ {tlo1} 0 {tlo1+tsharp} {vdd} {tlo1+tpulse} {vdd} {tlo1+tpulse+tsharp} 0
++ {tlo2} 0 {tlo2+tsharp} {vdd} {tlo2+tpulse} {vdd} {tlo2+tpulse+tsharp} 0
++ {tlo3} 0 {tlo3+tsharp} {vdd} {tlo3+tpulse} {vdd} {tlo3+tpulse+tsharp} 0
++ {tlo4} 0 {tlo4+tsharp} {vdd} {tlo4+tpulse} {vdd} {tlo4+tpulse+tsharp} 0)
+XLODRV vdddrv losrc lo compout
 
 * place the blocks under test
 XBIAS vddbias 0 ib pd pdb ibc vbn bias
@@ -94,6 +132,7 @@ save v(vdd) v(pd) v(lo) v(hi) v(chg) v(chgb) v(clamp) v(pdb) v(out)
 + v(sense) v(zp) v(zn) v(y) v(vl) v(vh) v(vbn) v(ibc)
 + i(VDDBIAS) i(VDDDIV) i(VDDCTL) i(VDDSTEER) i(VIBC) i(VTAIL)
 + i(VSENSELOWCHG) i(VSENSEHIGHCHG) i(VSENSELOWDIS) i(VSENSEHIGHDIS)
++ v(lo11) v(hi11) v(chg11) v(chgb11) v(lo13) v(hi13) v(chg13) v(chgb13)
 tran 2n 53u 0 20n
 
 * recompute the event times from the supply in use
@@ -159,12 +198,22 @@ meas tran m_vl_pd find v(vl) at=$&tinit
 meas tran m_vbn_pd find v(vbn) at=$&tpdstop
 
 * time the latch and the output edges
-meas tran m_set_delay trig v(lo) val=$&vmid td=$&tsetwin rise=1 targ v(chg) val=$&vmid td=$&tsetwin rise=1
+meas tran m_set_delay trig v(lo) val=$&vmid td=$&tsetwin rise=1 targ v(chgb) val=$&vmid td=$&tsetwin fall=1
 meas tran m_reset_delay trig v(hi) val=$&vmid td=$&tresetwin rise=1 targ v(chgb) val=$&vmid td=$&tresetwin rise=1
-meas tran m_skew_set trig v(chg) val=$&vmid td=$&tsetwin rise=1 targ v(chgb) val=$&vmid td=$&tsetwin fall=1
+meas tran m_skew_set trig v(chgb) val=$&vmid td=$&tsetwin fall=1 targ v(chg) val=$&vmid td=$&tsetwin rise=1
 meas tran m_skew_reset trig v(chgb) val=$&vmid td=$&tresetwin rise=1 targ v(chg) val=$&vmid td=$&tresetwin fall=1
 meas tran m_out_rise trig v(out) val=$&v10 td=$&tresetwin rise=1 targ v(out) val=$&v90 td=$&tresetwin rise=1
 meas tran m_out_fall trig v(out) val=$&v90 td=$&tsetwin fall=1 targ v(out) val=$&v10 td=$&tsetwin fall=1
+
+* time set and reset to CHG and CHGB at 1.1 V and 1.3 V, second pulse of each
+meas tran m_reset_chgb_11 trig v(hi11) val=0.55 td=1.4u rise=1 targ v(chgb11) val=0.55 td=1.4u rise=1
+meas tran m_reset_chg_11 trig v(hi11) val=0.55 td=1.4u rise=1 targ v(chg11) val=0.55 td=1.4u fall=1
+meas tran m_set_chgb_11 trig v(lo11) val=0.55 td=1.9u rise=1 targ v(chgb11) val=0.55 td=1.9u fall=1
+meas tran m_set_chg_11 trig v(lo11) val=0.55 td=1.9u rise=1 targ v(chg11) val=0.55 td=1.9u rise=1
+meas tran m_reset_chgb_13 trig v(hi13) val=0.65 td=1.4u rise=1 targ v(chgb13) val=0.65 td=1.4u rise=1
+meas tran m_reset_chg_13 trig v(hi13) val=0.65 td=1.4u rise=1 targ v(chg13) val=0.65 td=1.4u fall=1
+meas tran m_set_chgb_13 trig v(lo13) val=0.65 td=1.9u rise=1 targ v(chgb13) val=0.65 td=1.9u fall=1
+meas tran m_set_chg_13 trig v(lo13) val=0.65 td=1.9u rise=1 targ v(chg13) val=0.65 td=1.9u rise=1
 
 * sample the switch drops on the first rise and fall
 let zpdrop = v(zp) - v(sense)
@@ -196,6 +245,19 @@ let bias_idd_pd_na = -1e9*m_ibias_pd
 let divider_idd_pd_na = -1e9*m_idiv_pd
 let control_idd_pd_na = -1e9*m_ictl_pd
 let steer_idd_pd_na = -1e9*m_isteer_pd
+let reset_chgb_1v1_ns = 1e9*m_reset_chgb_11
+let reset_chg_1v1_ns = 1e9*m_reset_chg_11
+let set_chgb_1v1_ns = 1e9*m_set_chgb_11
+let set_chg_1v1_ns = 1e9*m_set_chg_11
+let reset_chgb_1v3_ns = 1e9*m_reset_chgb_13
+let reset_chg_1v3_ns = 1e9*m_reset_chg_13
+let set_chgb_1v3_ns = 1e9*m_set_chgb_13
+let set_chg_1v3_ns = 1e9*m_set_chg_13
+let reset_chgb_shift_ns = reset_chgb_1v1_ns - reset_chgb_1v3_ns
+let reset_chg_shift_ns = reset_chg_1v1_ns - reset_chg_1v3_ns
+let set_chgb_shift_ns = set_chgb_1v1_ns - set_chgb_1v3_ns
+let set_chg_shift_ns = set_chg_1v1_ns - set_chg_1v3_ns
+let latch_shift_ns = reset_chgb_shift_ns + set_chgb_shift_ns
 let set_delay_ns = 1e9*m_set_delay
 let reset_delay_ns = 1e9*m_reset_delay
 let chg_skew_set_ns = 1e9*m_skew_set
@@ -256,6 +318,19 @@ echo "reset_delay_ns = $&reset_delay_ns"
 echo "chg_skew_set_ns = $&chg_skew_set_ns"
 echo "chg_skew_reset_ns = $&chg_skew_reset_ns"
 echo "out_rise_ns = $&out_rise_ns"
+echo "reset_chgb_1v1_ns = $&reset_chgb_1v1_ns"
+echo "reset_chgb_1v3_ns = $&reset_chgb_1v3_ns"
+echo "reset_chgb_shift_ns = $&reset_chgb_shift_ns"
+echo "set_chgb_1v1_ns = $&set_chgb_1v1_ns"
+echo "set_chgb_1v3_ns = $&set_chgb_1v3_ns"
+echo "set_chgb_shift_ns = $&set_chgb_shift_ns"
+echo "reset_chg_1v1_ns = $&reset_chg_1v1_ns"
+echo "reset_chg_1v3_ns = $&reset_chg_1v3_ns"
+echo "reset_chg_shift_ns = $&reset_chg_shift_ns"
+echo "set_chg_1v1_ns = $&set_chg_1v1_ns"
+echo "set_chg_1v3_ns = $&set_chg_1v3_ns"
+echo "set_chg_shift_ns = $&set_chg_shift_ns"
+echo "latch_shift_ns = $&latch_shift_ns"
 echo "out_fall_ns = $&out_fall_ns"
 echo "zp_drop_vh_mv = $&zp_drop_vh_mv"
 echo "zp_drop_over_mv = $&zp_drop_over_mv"

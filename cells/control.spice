@@ -1,8 +1,10 @@
 * control
 .subckt control VDD VSS PD LO HI CHG CHGB CLAMP PDB OUT
 
-* Every PMOS is hvt. A standard PMOS at L=0.15 leaks about 8 nA/um at ff,
-* 70 C, 1.3 V, and bias, control and steer share about 3 nA in power-down.
+* A PMOS that is off in power-down with VDD across it is hvt or standard at
+* L=0.18 or more, because a standard PMOS at L=0.15 leaks about 7 nA/um and
+* an lvt one at L=0.35 about 200 nA/um at ff, 70 C, 1.3 V. Faster devices sit
+* only where power-down leaves them on, or behind such a device in a stack.
 
 * make PDB and CLAMP from PD
 * W=1/0.5 because PDB spreads across the macro
@@ -11,35 +13,41 @@ XPDBN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 XCLAMPP CLAMP PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCLAMPN CLAMP PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* set the latch, QB = not (LO or PD or Q)
-* W=1 in the three-high PMOS stack, minimum elsewhere
-XSETP1 SET1 PD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSETP2 SET2 LO SET1 VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSETP3 QB Q SET2 VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSETN1 QB LO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSETN2 QB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSETN3 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* set the latch, QB = not (LO or Q)
+* L=0.2 on XSETP1 holds the power-down leakage of QB to picoamps
+XSETP1 SET1 Q VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSETP2 QB LO SET1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSETN1 QB LO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSETN2 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* reset the latch, Q = not (HI and PDB or QB)
-* HI only resets while PDB is high, so PD holds the charge state
-XRSTP1 RST1 QB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSTP2 Q HI RST1 VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSTP3 Q PDB RST1 VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRSTN1 Q HI RST2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRSTN2 RST2 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRSTN3 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* reset the latch, Q = not (PDB and (HI or QB)) or PD
+* PD forces Q high, so power-down holds the charge state whatever HI does.
+* The lvt pull-up of Q is on in power-down and leaks only in the discharge
+* state, about 0.15 uA on average at the fast corner.
+XRSTP1 RST1 QB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSTP2 Q HI RST1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSTP3 Q PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRSTN1 Q HI RST2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRSTN2 Q QB RST2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRSTN3 RST2 PDB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* drive the switches, one gate from each latch node
-XCHGP CHG QB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCHGN CHG QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCHGBP CHGB Q VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCHGBN CHGB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* drive CHGB from Q
+* CHGB carries most of the steer gates, an estimated 50 fF. W=6 L=0.18 leaks
+* about 0.1 nA at the fast corner while CHGB is held low. W=8 loaded Q more
+* and was no faster.
+XCHGBP CHGB Q VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCHGBN CHGB Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* drive CHG from CHGB
+* CHG follows CHGB by one small stage and keeps QB lightly loaded
+XCHGP CHG CHGB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCHGN CHG CHGB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
 
 * buffer OUT into 1 pF
-* W=12 hvt PMOS for a rise near 20 ns at the slow corner, where W=4 gave 64 ns
-XOUTBP OUTB QB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* L=0.2 on XOUTP because OUT is held low in power-down
+XOUTBP OUTB QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XOUTBN OUTB QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOUTP OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XOUTP OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XOUTN OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * add estimated wire load, PDB across the macro and the switch lines to steer

@@ -11,3 +11,7 @@ pfet_01v8_hvt has little gate overdrive at 1.1 V and 0 C. The hvt device was cho
 ## Fix
 
 The last stage is now a W=12 hvt PMOS with a W=2 NMOS, driven by a W=2/1 inverter. The blocks testbench gives out_rise_ns of 22 ns (slow), 6 ns (typical) and 3.4 ns (fast), and control_idd_pd_na stays under 0.1 nA at the fast corner (schematic).
+
+## Later change
+
+The second pass on the latch replaced the last pull-up with a pfet_01v8 of W=12 L=0.2 and the inverter before it with W=1.5/1. The blocks testbench now gives out_rise_ns of 19.1 ns (slow), 5.3 ns (typical) and 2.8 ns (fast), with the 10 to 90% points taken on OUT itself (schematic).

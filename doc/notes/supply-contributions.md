@@ -60,3 +60,19 @@ True cascodes on both second-stage pairs do not fit. At slow and 1.1 V, M9C has 
 ## Still open
 
 The row is still missed at slow. The conveyor's own terms (offset and Z ratios) account for about 0.56% at slow, and comparator and latch delays for about 0.46%. A conveyor with no supply error at all would still leave about 0.47% at slow, so the comparator and latch delays must also shrink to reach 0.5% with room for mismatch. The next step in the conveyor is to make N78 follow VDD like X3, for example a diode side whose drain is held at a copy of X3 by its own loop, with a start-up path that works while X3 is clamped. The in-loop Z ratio shift of 0.18% on ZN follows from ZN sitting about 0.67 V below VDD behind the NMOS-only switch at slow.
+
+## Latch after its second pass
+
+The control cell now switches CHGB within 0.8 ns of HI or LO at the slow corner, and the sum of the two delay changes between 1.1 and 1.3 V is 0.70 ns at slow, 0.41 ns at typical and 0.34 ns at fast (blocks testbench, schematic). The note on the latch supply delay gives the design.
+
+The supply bench was run on the tree with the new cell, and a private copy of the same deck was run with the first-cut control cell swapped in, so the two differ only in the latch (schematic, `--samples 0`).
+
+| Corner | Periods at 1.1 / 1.2 / 1.3 V, us | period_shift_pct | Same deck, first-cut latch |
+|---|---|---|---|
+| slow | 6.4854 / 6.4480 / 6.4228 | 0.971 | 1.092 |
+| typical | 5.8148 / 5.7869 / 5.7708 | 0.761 | 0.725 |
+| fast | 5.1118 / 5.1012 / 5.0880 | 0.466 | 0.494 |
+
+At slow the period change over the supply range fell from 70.4 ns to 62.6 ns. At typical and fast the latch moved by about 2 ns at most, which is within the noise of the bench, so those differences carry no meaning. The slow corner now meets the row by a margin of only 0.03%, and the conveyor offset and the comparator delays remain the largest terms.
+
+The supply deck's 5 ns maximum step cannot resolve sub-nanosecond latch delays inside the loop. A private run that timed HI and LO to CHGB inside that deck gave figures scattered within a few nanoseconds of zero, so the in-loop latch delay was not taken from it.
