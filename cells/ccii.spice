@@ -46,8 +46,10 @@ XM12 NAB NAB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd
 * M21 at 0.625 VDD. M19S also keeps VC from resting at VDD after release, when U is still off.
 XRC VDD P15 VSS sky130_fd_pr__res_high_po w=0.35 l=3300
 XM15 VC VC P15 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM19 VC U VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XM19S VC NAB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* W=1.6 and 3.6 put more of the RC drop on the X-following share, which takes the Z+ ratio
+* drift in the loop at slow from 0.23% to 0.09%
+XM19 VC U VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=16 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XM19S VC NAB VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=8 as=1.044 ad=1.044 ps=7.78 pd=7.78
 
 * X branch
 * L=4 on the pull-ups, a compromise between output resistance and the slew load on X3

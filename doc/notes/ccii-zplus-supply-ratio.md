@@ -21,3 +21,15 @@ A first version with all the RC current from M19 overshot to -0.45% at typical a
 | fast | 0.119 | 0.063 |
 
 These are schematic figures from signoff sim, ccii bench. In the mismatch run at typical, the Z+ shift has a sigma of 0.15% over 20 samples, so single dies can still reach 0.3%.
+
+## Retune of the RC share
+
+M19 is now W=1.6 and M19S W=3.6, so more of the current in RC follows I(X). On the conveyor bench with Z held at 0.625 VDD, the ratio moves less at typical and fast and more at slow, with the sign reversed. In the oscillator, where ZP drives SENSE, an earlier private run measured the drift at slow at 0.09% instead of 0.23%, and the supply bench improves at every corner (see the note on the supply row).
+
+| Corner | ratio_zp_shift_pct | ratio_zn_shift_pct |
+|---|---|---|
+| typical | -0.020 | 0.062 |
+| slow | -0.095 | 0.076 |
+| fast | 0.029 | 0.066 |
+
+These are schematic figures from signoff sim, ccii bench. The offset and the power-down current did not change. The phase margin (63.4 deg at least, loop bench) and startup_us moved by 0.3 deg and 0.1 us at most.

@@ -53,13 +53,13 @@ A scratch DC run at slow with ideal controlled sources holding the drains of M8C
 | M9C and M10C at L=1.5 | shift grew to 0.80 mV, since M9C leaves saturation at 1.1 V |
 | M7C and M8C at L=3 | shift 0.62 mV, no gain |
 | PMOS cascode from M9C into N78 with its gate on X3, lvt mirror | DC solution with X at VSS at slow and at typical 1.3 V, because the cascode is off while X3 sits at VDD. A start-up hazard, so dropped. |
-| M19 at W=1.6 and M19S at W=3.6 (more of RC's current follows I(X)) | ratio_zp_shift_pct of -0.095, -0.020 and +0.029% at slow, typical and fast. In the loop, I(ZP)/I(X) moved by 0.09% instead of 0.23% at slow. Phase margin 63.4 deg at least, startup_us 13.6 us at slow, power 8.18 uW, power-down 6.8 nA at fast. The supply bench read 1.18%, 0.67% and 0.27% at slow, typical and fast, which is within the noise of one period. |
+| Supply-tracking second stage (diode side on a PMOS mirror whose node N9 follows VDD like X3, sinks copied from MR) | x_offset_shift_mv of -0.074, -0.071 and -0.124 at typical, slow and fast, but a random offset sigma of 2.75 mV against 2.08 mV (200 samples). The note on the supply-tracking second stage gives the circuit and its figures. |
 
 True cascodes on both second-stage pairs do not fit. At slow and 1.1 V, M9C has only 0.13 V between S9 and N78, and at the fast corner X3 sits too close to S10 for a cascode on M10C.
 
 ## Still open
 
-The row is still missed at slow. The conveyor's own terms (offset and Z ratios) account for about 0.56% at slow, and comparator and latch delays for about 0.46%. A conveyor with no supply error at all would still leave about 0.47% at slow, so the comparator and latch delays must also shrink to reach 0.5% with room for mismatch. The next step in the conveyor is to make N78 follow VDD like X3, for example a diode side whose drain is held at a copy of X3 by its own loop, with a start-up path that works while X3 is clamped. The in-loop Z ratio shift of 0.18% on ZN follows from ZN sitting about 0.67 V below VDD behind the NMOS-only switch at slow.
+The conveyor offset is still the largest conveyor term. The cascode bias change of the last section removes most of the Z+ ratio term, and the offset itself needs a second stage whose diode side follows VDD. The one tried costs about 0.7 mV of random offset sigma, which the mismatch row of the supply check also feels, so it waits for larger matched pairs with their own start-up path. The in-loop Z ratio shift of 0.18% on ZN follows from ZN sitting about 0.67 V below VDD behind the NMOS-only switch at slow.
 
 ## Latch after its second pass
 
@@ -76,3 +76,15 @@ The supply bench was run on the tree with the new cell, and a private copy of th
 At slow the period change over the supply range fell from 70.4 ns to 62.6 ns. At typical and fast the latch moved by about 2 ns at most, which is within the noise of the bench, so those differences carry no meaning. The slow corner now meets the row by a margin of only 0.03%, and the conveyor offset and the comparator delays remain the largest terms.
 
 The supply deck's 5 ns maximum step cannot resolve sub-nanosecond latch delays inside the loop. A private run that timed HI and LO to CHGB inside that deck gave figures scattered within a few nanoseconds of zero, so the in-loop latch delay was not taken from it.
+
+## Conveyor offset and Z+ ratio
+
+The cascode bias now has M19 at W=1.6 and M19S at W=3.6, so more of the drop across RC follows I(X). An earlier private run of the deck on this change measured the Z+ ratio drift in the loop at slow at 0.09% instead of 0.23%. The change leaves the conveyor offset as it was. On the conveyor bench it gives ratio_zp_shift_pct of -0.020, -0.095 and 0.029% at typical, slow and fast, phase margins of 65.6, 63.4 and 69.8 deg at least, and startup_us of 11.6, 13.6 and 11.0 us. With the supply bench now averaging three periods, the gain shows at every corner. All figures in the table are schematic, `--samples 0`, from signoff sim on the supply bench with the current comparator and control cells. The candidate ran on a private copy of the tree.
+
+| Cell | typical | slow | fast |
+|---|---|---|---|
+| conveyor before the retune | 0.761% | 0.971% | 0.466% |
+| conveyor with the retune (now in the tree) | 0.633% | 0.953% | 0.306% |
+| supply-tracking second stage with the retune (candidate) | 0.409% | 0.507% | 0.263% |
+
+The candidate removes the conveyor offset term almost completely, so it would leave the slow corner with about 0.5% of margin. It is held back by its random offset. In the supply check with 10 fixed-seed mismatch samples at typical, period_shift_pct spread from 0.19% to 2.66% with the cell now in the tree (sigma 0.76%, 5 of 10 samples above 1%) and from 0.04% to 3.90% with the candidate (sigma 1.14%, 6 of 10 above 1%). Both miss that row, and the periods themselves spread from 5.3 to 6.4 us across the samples of the cell in the tree. A constant offset at X changes the current by Vos / (0.15 VDD), which moves by about 0.09% of period per millivolt between 1.1 and 1.3 V, so every millivolt of conveyor sigma counts there.
