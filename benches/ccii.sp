@@ -88,6 +88,10 @@ let powerdown_na = idd_pd * 1e9
 let x_outside = abs(v(x) - x_final) gt 0.01 * x_final
 let startup_us = (vecmax(time * x_outside) - 2u) * 1e6
 
-print powerdown_na startup_us
+* overshoot, the largest X after release against its final value
+let x_released = time gt 2.01u
+let x_peak_pct = vecmax(v(x) * x_released) / x_final * 100
+
+print powerdown_na startup_us x_peak_pct
 .endc
 .end

@@ -83,15 +83,17 @@ XM30 ZN T P2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd
 * the way to its operating point. The bias currents alone take over 20 us. The caps hold no
 * charge in power-down, and the inverters draw no static current. VC has no kick, because it
 * follows U and NAB within a few microseconds and a kick only made it overshoot.
+* N78 and X3 take small kicks and IBC a large one. A larger N78 or X3 kick overshoots X at
+* the fast corner, and a smaller IBC kick leaves the slow corner waiting on the pair current.
 XKP KICK PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XKN KICK PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XKBP KICKB KICK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XKBN KICKB KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCKIBC KICK IBC sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCKIBC KICK IBC sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCKNAB KICK NAB sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-XCKN78 KICK N78 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCKN78 KICK N78 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCKG34 G34 KICKB sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-XCKX3 X3 KICKB sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCKX3 X3 KICKB sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * power-down clamps
 * L=0.5 for low off leakage at the fast corner
