@@ -1,4 +1,6 @@
 * pitcap period jitter at 10 pF, estimated from .noise
+* Only the noise of the two output currents is counted. Comparator and tap
+* noise are left out, so the estimate is a lower bound.
 .include ../cells/bias.spice
 .include ../cells/divider.spice
 .include ../cells/ccii.spice
