@@ -1,8 +1,7 @@
 * comparator
 .subckt comparator VDD VSS VBN INP INN OUT PD PDB
 
-* tail, eight bias units
-* 400 nA holds the delay near 36 ns at 10 pF and the current under 1.2 uA
+* core tail, eight bias units
 XT1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XT2 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XT3 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -12,13 +11,41 @@ XT6 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=
 XT7 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XT8 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* input pair
-* W=16 keeps 130 mV on the lower comparator's tail at ss, 0 C, 1.1 V
-XM1 A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
-XM2 B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
+* preamplifier tail, twelve bias units
+XPT1 PTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPT2 PTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPT3 PTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPT4 PTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPT5 PTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPT6 PTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPT7 PTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPT8 PTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPT9 PTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPT10 PTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPT11 PTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPT12 PTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* preamplifier pair
+* W=32 L=1 for about 1.5 mV of random offset, the largest share left
+XP1 PA INP PTAIL VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 as=6.96 ad=4.64 ps=49.74 pd=33.16
+XP2 PB INN PTAIL VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 as=6.96 ad=4.64 ps=49.74 pd=33.16
+
+* preamplifier loads
+* Poly loads have no threshold to mismatch. About 1 Mohm drops 0.3 V at
+* 300 nA, a gain near 8 (drop over nUT), so the core's own offset reaches
+* the input divided by that gain. The drop does not follow VDD, so the
+* core sits 0.3 V below the supply on both comparators. Their own model
+* carries the poly capacitance of PA and PB.
+XRA PA VDDSW VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XRB PB VDDSW VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+
+* core pair, crossed so that OUT keeps its sense
+* W=8 L=0.5 for a small gate load on PA and PB
+XM1 A PB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
+XM2 B PA TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 
 * switched supply
-* W=4 for under 15 mV of drop at ss, L=0.35 for picoamp leakage
+* W=4 for a small drop, L=0.35 for picoamp leakage
 XHD VDDSW PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * diode loads

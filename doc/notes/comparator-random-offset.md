@@ -10,10 +10,47 @@ The input pair is not the problem: a pair of W=16, L=1 low-threshold NMOS device
 
 ## Status
 
-Not fixed. The release clamp change leaves the nominal figures as they were, and the random offset is still about 10 mV rms per comparator.
+Reduced to about 3 mV rms per comparator by the third attempt below. The earlier state and the first two attempts are kept as they were recorded.
+
+After the release clamp change the random offset was still about 10 mV rms per comparator.
 
 A scratch mismatch run with twelve comparators of each kind in one deck (tt with mismatch, 1.2 V, 27 C, seed 1, DC sweep in 0.5 mV steps, schematic) gave 8.7 mV rms for the lower and 12.0 mV rms for the upper comparator with the present cell. The signoff mismatch run (`--samples 20`) was not made.
 
 One attempt was simulated and not kept. Every PMOS of the first two stages became a unit of pfet_01v8_lvt, W=2 L=1, over 600 kohm of res_high_po, with a 1:1 copy into a degenerated NMOS mirror (nfet_01v8, W=1 L=2, over 600 kohm) and a single-unit third stage. The same scratch run gave 3.5 mV rms (lower) and 2.8 mV rms (upper). The comparator testbench at typical (signoff sim, schematic) then gave delays of 123 to 220 ns and a bow of 12.5 and 12.7 ns, against 30 to 40 ns and 1.6 ns before and a bow limit of 12 ns. The degeneration raises the impedance of A, B and C1 by about 4, and the larger gates add to their capacitance, so every stage lags by tens of ns.
 
 The headroom sets the limit. At ss, 0 C, 1.1 V the upper pair keeps only about 0.22 V of drain-source voltage, so the load resistors can take no more than about 120 mV, which cuts the mirror error by only about 3. A form that can reach 2 mV is likely a folded first stage whose PMOS current sources are driven from a local bias node. Their gates then load no signal node, so they can be made large and degenerated, and with each source set above the tail current no branch ever turns off, so recovery stays fast. It needs a local PMOS bias and about 0.2 uA more.
+
+## Third attempt
+
+A resistor-loaded preamplifier now sits in front of the core. Its low-threshold NMOS pair (W=32 L=1, twelve bias units, 600 nA) works into two res_high_po loads of about 1 Mohm on the switched supply, and its outputs PA and PB drive the core pair (now W=8 L=0.5) crossed, so OUT keeps its sense. The loads drop about 0.3 V, which gives a gain near 8 because the gain of a weak-inversion pair with resistor loads is the drop over nUT. Poly loads have no threshold to mismatch, so the core's loads and mirrors reach the input divided by that gain, and no folded stage or local bias is needed. The drop does not follow VDD, so both comparators run their core at the same voltage below the supply and the window offset stays near zero.
+
+The speed is set by PA and PB, which carry the poly capacitance of the loads and the core pair's gates. A W=16 L=1 core pair gave about 100 ns at typical, and W=8 L=0.5 with the larger preamplifier current brought it to the figures below. A higher drop (0.32 V at 400 nA) lowered the offset only from 3.6 to 3.2 mV rms, because the preamplifier pair itself then dominates, so its width was doubled instead.
+
+Scratch mismatch runs (twelve lower and twelve upper comparators in one deck, tt with mismatch, 1.2 V, 27 C, seed 1, schematic) gave these spreads.
+
+| Cell | Lower (mV rms) | Upper (mV rms) |
+|---|---|---|
+| present cell, before this attempt | 14.9 | 16.0 |
+| preamplifier, 400 nA, 0.8 Mohm, core pair W=4 | 5.2 | 6.2 |
+| preamplifier, 600 nA, 1 Mohm, core pair W=4 | 2.5 | 3.3 |
+| preamplifier, 600 nA, 1 Mohm, pair W=32, core pair W=8 (kept) | 2.5 | 3.0 |
+
+The preamplifier alone (trip point of PA against PB) accounts for 1.6 mV rms of the kept version. The signoff mismatch run of the comparator's offset sweep alone (a scratch testbench holding only the offset sweep of the comparator testbench, fixed seeds, schematic) finished 8 of 20 samples, with 3.2 mV (lower) and 4.2 mV (upper) sample standard deviation. These two small sets bracket the result near 3 mV, so the aim is met only roughly, and the full `--samples 20` run of the comparator testbench was not made.
+
+The comparator testbench (signoff sim, schematic, no mismatch) gave these figures for the kept version.
+
+| Figure | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| Delay, lower, 2 to 20 pF (ns) | 72.8 to 79.2 | 86.4 to 91.5 | 62.0 to 70.2 | 120 at slow |
+| Delay, upper, 2 to 20 pF (ns) | 72.0 to 78.2 | 86.1 to 90.4 | 61.5 to 68.5 | 120 at slow |
+| Bow, lower / upper (ns) | 2.6 / 3.0 | 2.7 / 1.6 | 1.9 / 2.6 | 12 |
+| Shift at 10 pF, lower / upper (ns) | 2.28 / 2.03 | 3.97 / 3.12 | 1.86 / 1.52 | 5 |
+| Window offset (mV) | -0.01 | -0.03 | 0.05 | 1 |
+| Release glitch, lower / upper (ns) | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+| Current, idle / after a decision (uA) | 1.04 / 1.72 | 1.00 / 1.54 | 1.16 / 1.95 | 1.2 budgeted |
+| Power-down current (nA) | 0.39 | 0.25 | 0.40 | 5 |
+| Failures | 0 | 0 | 0 | 0 |
+
+The whole oscillator with this cell (signoff sim, schematic, typical) gave a period of 6.087 us at 10 pF, a supply shift of 0.72%, 9.38 uW against 12 uW, a first edge at 10.27 us and a second-period error of 0.004%. The inl testbench (typical, schematic) gave 0.35% of span, which meets the 1% row but not the 0.3% stretch row. A run of the same testbench with the previous cell gave 0.17%, so the longer delay costs INL. At the slow corner the period is 6.83 us against the 7.5 us limit.
+
+Each comparator now draws about 0.6 uA more than before (1.04 uA idle and 1.72 uA after a decision at typical), which is more than the 1.2 uA that pitcap architecture, Budgets gives a comparator, although the macro stays under its 12 uW limit. The delay has about doubled, but it is nearly constant in C, so the bow and the supply shift stay small.
