@@ -3,8 +3,12 @@ Design review
 
 The plan of pitcap was reviewed before any circuit was drawn, by reviewers who had
 no part in it and who worked concrete cases by hand. A second reading of the plan
-added the last case below. This table keeps each failing case, what was done about
-it, and the bench or run that now covers it. A case that no run covers yet says so.
+added case 8. Cases 9 and 10 come from a review of a later change, the
+comparator's resistor-loaded preamplifier, by a reviewer with no part in it, who
+ran short simulations. This table keeps each failing case, what was done about it,
+and the bench or run that now covers it. Figures are from the schematic, from
+``signoff run`` on both configurations at commit e5155c7, unless a row says
+otherwise. A case that no run covers yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -22,16 +26,16 @@ it, and the bench or run that now covers it. A case that no run covers yet says 
      - serious
      - RX is sized for the whole period at typical, delays and Cp included, and
        each comparator is held to 120 ns at the slow corner.
-     - period row at every corner (osc bench); comparator delay printed by the
-       comparator bench at the slow corner
+     - period row at every corner (osc bench): 6.83 us at slow; comparator
+       delay at most 92 ns at slow (comparator bench)
    * - 2
      - A comparator whose delay follows a square-root law in C bows 4 td by 78 to
        95 ns from the 2-to-20 pF chord, for INL of 1.05 to 1.2%.
      - serious
      - Each comparator's delay must lie within 12 ns of its own chord at the
        in-loop slopes, which an overdrive-limited decision gives.
-     - inl row at every corner; td_lo_bow_ns and td_hi_bow_ns of the comparator
-       bench
+     - inl row at every corner: 0.33 to 0.39% of span; comparator bows 1.6 to
+       3.0 ns (comparator bench)
    * - 3
      - Between 1.1 and 1.3 V at 10 pF the ramp slope moves by 18%, so the delays
        move the period by 44 to 58 ns. Opposite 2 mV comparator offsets and the
@@ -39,15 +43,17 @@ it, and the bench or run that now covers it. A case that no run covers yet says 
      - serious
      - Delay shift at most 5 ns for each comparator, window offset at most 1 mV,
        dummies tied to their body net and the Y load budgeted.
-     - supply row at every corner; td_lo_shift_ns, td_hi_shift_ns and
-       offset_window_mv of the comparator bench; body currents of the ccii bench
+     - supply row at every corner: 0.42 to 0.85%; comparator delay shifts 1.5 to
+       4.0 ns and window offset under 0.05 mV (comparator bench); body currents
+       printed by the ccii bench
    * - 4
      - The body of M2 met X inside the conveyor, and the sign-off supplies its own
        cells, so no bench could break the loop to measure the phase margin.
      - serious
      - The conveyor brings its feedback input out as XF, tied to X at the top
        level only. The loop bench injects between X and XF.
-     - phase_margin row in both configurations (loop bench)
+     - phase_margin row in both configurations (loop bench): 55.9 deg at
+       slow, on the schematic
    * - 5
      - At mid-ramp the Z+ replica and the Z- mirror see drain voltages far from
        their diode sides. With 0.5 um devices I(Z)/I(X) moves by about 1% (68 ns)
@@ -55,7 +61,8 @@ it, and the bench or run that now covers it. A case that no run covers yet says 
      - serious
      - Drains of each mirror pair matched near 0.625 VDD, or lengths long enough
        to hold I(Z)/I(X) within 0.15% over the supply range.
-     - supply row; ratio_zp_shift_pct and ratio_zn_shift_pct of the ccii bench
+     - supply row; I(ZP)/I(X) and I(ZN)/I(X) move by 0.02 to 0.10% (ccii
+       bench)
    * - 6
      - One ramp moves 3 pC at 10 pF, so the shot noise of one device alone gives
        163 ppm of period jitter, and other sources raise it further. The 100 ppm
@@ -63,7 +70,8 @@ it, and the bench or run that now covers it. A case that no run covers yet says 
      - minor
      - None within this architecture. The stretch row stays printed as unmet,
        with its estimate.
-     - jitter bench (an estimate from .noise)
+     - jitter bench, an estimate from .noise of the output currents alone:
+       1064 to 1093 ppm
    * - 7
      - A transient without a maximum step takes the print step as its maximum in
        ngspice, which would make the INL sweep about six times slower.
@@ -80,5 +88,24 @@ it, and the bench or run that now covers it. A case that no run covers yet says 
      - The input pair and its loads are sized for a small random offset at Y,
        and a project row runs the supply bench under fixed-seed mismatch
        against 1%.
-     - supply_mismatch row (supply bench, 10 samples at typical); x_offset_mv of
-       the ccii bench under mismatch
+     - supply_mismatch row (supply bench, 10 samples at typical): 0.27 to
+       1.29%, 4 samples over 1%, still open; conveyor offset 1.7 mV rms and
+       comparator offset about 3 mV rms
+   * - 9
+     - The comparator preamplifier's large input devices sit on the VL and VH
+       taps, which have several hundred kohm behind them. Each crossing kicks the
+       tap, and the window at the crossings is wider than the DC taps by 30, 9.4
+       and 4.1 mV at 2, 8 and 20 pF (typical), about 160 ns of period at 10 pF.
+       The comparator bench times its crossings against the kicked tap, so a
+       model built from its delays would fall about 2.6% short.
+     - serious
+     - None yet. The model must take its window from the loop, or the taps get
+       decoupling; both wait for the model.
+     - not covered yet; listed as open (tap_kickback)
+   * - 10
+     - With the preamplifier the INL rose from 0.11 to 0.18% to 0.33 to 0.39% of
+       span, over the 0.3% stretch row. The in-loop delay bow explains about
+       half of it.
+     - minor
+     - None yet; the rest of the bow is not located.
+     - inl row at every corner; listed as open (inl_fine)

@@ -41,7 +41,31 @@ With PD high the divider is opened, every bias is off, SENSE is tied to the lowe
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (no layout is drawn yet), from `signoff run signoff/pitcap.toml` and `signoff run signoff/ccii.toml` at commit e5155c7, both of which ended SIGNOFF OPEN. Typical is tt, 1.2 V, 27 C; slow is ss, 1.1 V, 0 C with high R and C; fast is ff, 1.3 V, 70 C with low R and C.
+
+| Row of the specification | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| Period at 10 pF | 4.5 to 7.5 us | 6.09 us | 6.83 us | 5.35 us | met |
+| Gain, 2 to 20 pF | 0.54 to 0.66 us/pF (typical) | 0.554 us/pF | | | met |
+| Period INL, endpoint fit | 1% of span | 0.35% | 0.39% | 0.33% | met |
+| Period shift over 1.1 to 1.3 V at 10 pF | 1% | 0.72% | 0.85% | 0.42% | met |
+| Conveyor phase margin, 2 pF / 20 pF | 55 deg | 58.0 / 57.9 deg | 56.0 / 55.9 deg | 62.5 / 62.3 deg | met on the schematic, conveyor not drawn |
+| First edge after release, 10 pF | 20 us | 10.3 us | 15.3 us | 7.5 us | met |
+| Second period against settled, 10 pF | 1% | 0.004% | 0.015% | 0.026% | met |
+| Power-down current (fast, 1.3 V, 70 C) | 50 nA | | | 7.0 nA | met |
+| Power at 10 pF (typical) | 12 uW | 9.38 uW | | | met |
+| Model period against transistors | 2% | | | | open, no model yet |
+| INL, stretch | 0.3% of span | 0.35% | 0.39% | 0.33% | missed, stretch |
+| Period jitter at 10 pF, stretch | 100 ppm rms | 1064 ppm | 1072 ppm | 1093 ppm | missed, stretch (estimate) |
+| Untrimmed period spread at 10 pF | reported | 2.7% sigma/mean, 20 samples | | | reported |
+
+The project adds one row of its own. Random conveyor and comparator offsets do not scale with the supply, so the supply bench also runs under 10 fixed-seed mismatch samples at typical. It gives 0.27 to 1.29%, with 4 of 10 samples over 1%, and stays open.
+
+The jitter figure is an estimate from .noise of the two output currents alone, integrated over each ramp. It leaves out comparator and tap noise, so it is a lower bound. ngspice has no periodic noise analysis. The shot-noise floor of a 3 pC ramp is about 163 ppm, so the stretch row is out of reach in this architecture.
+
+![Period and INL over sensor capacitance](doc/period.png)
+
+The plot is drawn by `doc/plot_period.py` from the inl bench logs of the same run. Every open item, with its reason, stands in `signoff/pending`, which CI prints.
 
 ## Using it
 

@@ -51,6 +51,8 @@ The comparator testbench (signoff sim, schematic, no mismatch) gave these figure
 | Power-down current (nA) | 0.39 | 0.25 | 0.40 | 5 |
 | Failures | 0 | 0 | 0 | 0 |
 
-The whole oscillator with this cell (signoff sim, schematic, typical) gave a period of 6.087 us at 10 pF, a supply shift of 0.72%, 9.38 uW against 12 uW, a first edge at 10.27 us and a second-period error of 0.004%. The inl testbench (typical, schematic) gave 0.35% of span, which meets the 1% row but not the 0.3% stretch row. A run of the same testbench with the previous cell gave 0.17%, so the longer delay costs INL. At the slow corner the period is 6.83 us against the 7.5 us limit.
+The whole oscillator with this cell (signoff sim, schematic, typical) gave a period of 6.087 us at 10 pF, a supply shift of 0.72%, 9.38 uW against 12 uW, a first edge at 10.27 us and a second-period error of 0.004%. The inl testbench (typical, schematic) gave 0.35% of span, which meets the 1% row but not the 0.3% stretch row. A run of the same testbench with the previous cell gave 0.17%. A delay that is flat in C adds no bow, so the length of the delay is not the cause. Whole-oscillator probes at typical show an in-loop delay bow of about 4 ns a comparator at 8 pF, about 17 ns of period, which explains about half of the rise; the rest is not located yet. At the slow corner the period is 6.83 us against the 7.5 us limit.
 
-Each comparator now draws about 0.6 uA more than before (1.04 uA idle and 1.72 uA after a decision at typical), which is more than the 1.2 uA that pitcap architecture, Budgets gives a comparator, although the macro stays under its 12 uW limit. The delay has about doubled, but it is nearly constant in C, so the bow and the supply shift stay small.
+On the comparator testbench each comparator draws 1.04 uA idle and 1.72 uA after a decision at typical. In the running oscillator at typical and 10 pF, the state after a decision lasts only about two delays a period, and a probe on each comparator's supply reads 1.07 and 1.09 uA on average, under the 1.2 uA that pitcap architecture, Budgets gives a comparator. The macro draws 9.38 uW against 12 uW. The delay has about doubled, but it is nearly constant in C, so the bow and the supply shift stay small.
+
+The preamplifier's W=32 devices have their gates on VL and VH, which are taps of several hundred kohm, so each crossing kicks the tap. In the whole oscillator at typical the window at the crossings is wider than the DC taps by 30, 9.4 and 4.1 mV at 2, 8 and 20 pF, about 160 ns of period at 10 pF, against about 58 ns with the previous cell. The term is nearly flat in C and does not follow VDD, so the period, gain, INL and supply rows hold, but the comparator testbench times its crossings against the kicked tap and does not see it. The period model must take its window from the loop, or the taps need decoupling. This stays open.
