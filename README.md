@@ -69,14 +69,14 @@ The plot is drawn by `doc/plot_period.py` from the inl bench logs of the same ru
 
 ## Using it
 
-You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with pytest, and the sign-off command `signoff`, which the project uses for every corner run and judges every row of the specification with. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with pytest, and the sign-off command `signoff`, a tool this project needs: it runs every bench at every corner and judges each row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make sim` | simulates the whole oscillator at 10 pF at the typical corner and prints its period and power |
 | `make test` | runs the unit tests of the project's own measurements (INL, supply shift, jitter estimate) |
 
-`make signoff` runs both configurations at every corner, as CI does, and `make plots` redraws `doc/period.png` from the last whole run. `.ci/run` installs what CI needs, runs `make test`, runs `signoff run` on `signoff/pitcap.toml` and `signoff/ccii.toml`, and prints `signoff/pending`.
+`make signoff` runs both configurations at every corner, as CI does, and `make plots` redraws `doc/period.png` from the last whole run (it needs matplotlib). `.ci/run` installs what CI needs, runs `make test`, runs `signoff run` on `signoff/pitcap.toml` and `signoff/ccii.toml`, and prints `signoff/pending`.
 
 ## Files
 
@@ -88,3 +88,4 @@ You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with pytest, an
 | `tests/` | unit tests of `measure.py`, with their inputs in `tests/cases/` |
 | `doc/design_review.rst` | the cases found in review and what covers each |
 | `doc/notes/` | one note for each design failure met so far, with its cause and fix |
+| `doc/plot_period.py` | draws `doc/period.png` from the inl bench logs |
