@@ -3,7 +3,7 @@ SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 
-.PHONY: sim test signoff plots clean
+.PHONY: sim test signoff crossings plots clean
 
 # Simulate the oscillator at 10 pF, typical corner, and print its period
 sim:
@@ -17,6 +17,10 @@ test:
 signoff:
 	signoff run signoff/pitcap.toml
 	signoff run signoff/ccii.toml
+
+# Run the block benches at the crossings of the ranges, outside the sign-off
+crossings:
+	bash sweeps/crossings.sh
 
 # Plot the period curves of the last whole sign-off run into doc/
 plots:
