@@ -57,8 +57,8 @@ XM14 A X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 p
 XM16 X VC A VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * quarter-size copy of M12, about 25 nA of class-AB idle current
 XM18 X NAB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* W=L=8 for loop bandwidth, which sets the last percent of wake-up; PM stays above 60 deg
-XCC X3 X sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* W=L=10 holds the phase margin near 58 deg at ss, 0 C, 1.3 V, where the loop is fastest
+XCC X3 X sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Z+ replica
 XM21 ZP X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -85,11 +85,13 @@ XM30 ZN T P2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd
 * follows U and NAB within a few microseconds and a kick only made it overshoot.
 * N78 and X3 take small kicks and IBC a large one. A larger N78 or X3 kick overshoots X at
 * the fast corner, and a smaller IBC kick leaves the slow corner waiting on the pair current.
+* The IBC kick is 28 um because 30 um already overdrives the pair at ff, 1.3 V, 70 C with
+* res and cap high, where D1 and D2 then collapse and X sits near 0.5 V for about 5 us.
 XKP KICK PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XKN KICK PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XKBP KICKB KICK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XKBN KICKB KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCKIBC KICK IBC sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCKIBC KICK IBC sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCKNAB KICK NAB sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XCKN78 KICK N78 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCKG34 G34 KICKB sky130_fd_pr__cap_mim_m3_1 w=18 l=18

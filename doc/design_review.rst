@@ -109,3 +109,22 @@ otherwise. A case that no run covers yet says so.
      - minor
      - None yet; the rest of the bow is not located.
      - inl row at every corner; listed as open (inl_fine)
+   * - 11
+     - Crossing of ff, 1.3 V, 70 C with res and cap high, 10 pF. The IBC kick,
+       sized open loop, overdrives the input pair, X sits near 0.5 V for about
+       5 us and the second period is 67% long. This case comes from a run of the
+       whole macro and the loop bench at the crossings of the ranges.
+     - serious
+     - IBC kick cut from 32 to 28 um. The kick stays open loop and is 2 um from
+       the size at which this crossing fails again.
+     - wakeup row at the project corner fast_rc_high: first edge 9.64 us,
+       second period 0.038% (signoff sim, schematic)
+   * - 12
+     - ss, 0 C, 1.3 V: the conveyor loop gives 54.1 degrees at 2 and 20 pF,
+       because its currents, and so its unity gain, rise with the supply. From
+       the same crossing run.
+     - serious
+     - Cc raised from 8 to 10 um, and a project row holds the margin at 1.1 and
+       1.3 V at every corner.
+     - phase_margin_supply row (loop bench): 57.6 deg worst, at slow and 1.3 V
+       (signoff sim, schematic)

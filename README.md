@@ -59,6 +59,8 @@ Every figure below is from the schematic (no layout is drawn yet), from `signoff
 | Period jitter at 10 pF, stretch | 100 ppm rms | 1064 ppm | 1072 ppm | 1093 ppm | missed, stretch (estimate) |
 | Untrimmed period spread at 10 pF | reported | 2.7% sigma/mean, 20 samples | | | reported |
 
+The conveyor's IBC kick and Cc were changed after that run, for a start-up crossing and for the phase margin at 1.3 V. The wake-up and phase margin figures of that change, from signoff sim on the schematic rather than signoff run, are in the conveyor notes on the start-up crossing and on the phase margin over supply.
+
 The project adds one row of its own. Random conveyor and comparator offsets do not scale with the supply, so the supply bench also runs under 10 fixed-seed mismatch samples at typical. It gives 0.27 to 1.29%, with 4 of 10 samples over 1%, and stays open.
 
 The jitter figure is an estimate from .noise of the two output currents alone, integrated over each ramp. It leaves out comparator and tap noise, so it is a lower bound. ngspice has no periodic noise analysis. The shot-noise floor of a 3 pC ramp is about 163 ppm, so the stretch row is out of reach in this architecture.
