@@ -3,7 +3,7 @@ SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 
-.PHONY: sim test signoff plots clean
+.PHONY: sim test signoff plots layout layout-plot clean
 
 # Simulate the oscillator at 10 pF, typical corner, and print its period
 sim:
@@ -21,6 +21,12 @@ signoff:
 # Plot the period curves of the last whole sign-off run into doc/
 plots:
 	$(PYTHON) doc/plot_period.py
+
+# Draw the conveyor in Magic into build/layout/ccii.gds
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ccii.tcl > build/layout/magic.log 2>&1 < /dev/null
+	grep -E '^(writing|magic drc)' build/layout/magic.log
 
 clean:
 	rm -rf build

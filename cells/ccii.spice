@@ -112,12 +112,11 @@ XDM21 XF VSS XF XF sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2
 XDM22 XF VSS XF XF sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * well junctions, one p-well for each bulk-driven device
+* Magic extracts no p-well to deep n-well junction, so the layout draws an n+ diode of the same
+* area into the p-wells to carry it into the extracted netlist. The silicon has both junctions.
+* The deep n-well to substrate junction (VDD to VSS) is left out for the same reason.
 * rs_int=0 because the default series resistance makes the diode current numerically noisy (uA steps)
 XDR Y VDD sky130_fd_pr__diode_pw2nd_05v5 area=676 perim=104 rs_int=0
 XD1 Y VDD sky130_fd_pr__diode_pw2nd_05v5 area=676 perim=104 rs_int=0
 XD2 XF VDD sky130_fd_pr__diode_pw2nd_05v5 area=676 perim=104 rs_int=0
-XDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=3000 perim=220
-
-* estimated wire load on X3, which runs to the X, Z+ and Z- pull-ups
-XWIREX3 X3 VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends

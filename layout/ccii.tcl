@@ -1,0 +1,406 @@
+# ccii conveyor layout
+
+# device sizes
+# name  kind  w  l  nets (MOS: drain gate source body, resistor: ends, cap: top bottom, diode: anode cathode)
+set devices {
+    XDMR1 nfet      1    20   {Y VSS Y Y}
+    XMR   nfet      20   20   {IBC IBC VSS Y}
+    XM1   nfet      20   20   {D1 IBC VSS Y}
+    XDM11 nfet      1    20   {Y VSS Y Y}
+    XDR   diode     26   26   {Y VDD}
+    XD1   diode     26   26   {Y VDD}
+    XDM21 nfet      1    20   {XF VSS XF XF}
+    XM2   nfet      20   20   {D2 IBC VSS XF}
+    XDM22 nfet      1    20   {XF VSS XF XF}
+    XD2   diode     26   26   {XF VDD}
+    XM3   pfet_lvt  40   2    {D1 G34 S3 D2}
+    XM4   pfet_lvt  40   2    {D2 G34 S4 D1}
+    XM9   pfet_lvt  40   4    {S9 D1 R9 G34}
+    XM9C  pfet_lvt  40   0.5  {N78 D1 S9 G34}
+    XM10  pfet_lvt  40   4    {S10 D2 R10 G34}
+    XM10C pfet_lvt  40   0.5  {X3 D2 S10 G34}
+    XM11  pfet_lvt  20   2    {NAB D2 R11 G34}
+    XM15  pfet_lvt  2    1    {VC VC P15 VDD}
+    XM21  pfet_lvt  8    4    {ZP X3 VDD VDD}
+    XM14  pfet_lvt  8    4    {A X3 VDD VDD}
+    XM24  pfet_lvt  8    4    {B X3 VDD VDD}
+    XM16  pfet_lvt  16   1    {X VC A VDD}
+    XM25  pfet_lvt  16   1    {T VC B VDD}
+    XS2   pfet      0.42 0.5  {G34 PDB VDD VDD}
+    XS3   pfet      0.42 0.5  {X3 PDB VDD VDD}
+    XS4   pfet      0.42 0.5  {VC PDB VDD VDD}
+    XM7   nfet      4    4    {S7 N78 E7 VSS}
+    XM7C  nfet      16   1    {N78 N78 S7 VSS}
+    XM8   nfet      4    4    {S8 N78 E8 VSS}
+    XM8C  nfet      16   1    {X3 N78 S8 VSS}
+    XM12  nfet      8    8    {NAB NAB VSS VSS}
+    XM19  nfet_lvt  1.6  16   {VC U VSS VSS}
+    XM19S nfet      3.6  8    {VC NAB VSS VSS}
+    XM18  nfet      2    8    {X NAB VSS VSS}
+    XM23  nfet      2    8    {ZP NAB VSS VSS}
+    XM26  nfet      2    8    {T NAB VSS VSS}
+    XM27  nfet_lvt  8    1    {U T P1 VSS}
+    XM28  nfet_lvt  8    8    {P1 U VSS VSS}
+    XM29  nfet_lvt  8    8    {P2 U VSS VSS}
+    XM30  nfet_lvt  8    1    {ZN T P2 VSS}
+    XS1   nfet      0.42 0.5  {IBC PD VSS VSS}
+    XS5   nfet      0.42 0.5  {N78 PD VSS VSS}
+    XS6   nfet      0.42 0.5  {NAB PD VSS VSS}
+    XS7   nfet      0.42 0.5  {U PD VSS VSS}
+    XRS3  res       0.35 1000 {VDD S3}
+    XRS4  res       0.35 1000 {VDD S4}
+    XR1   res       0.35 1000 {D1 G34}
+    XR2   res       0.35 1000 {D2 G34}
+    XRS7  res       0.35 1000 {E7 VSS}
+    XRS8  res       0.35 1000 {E8 VSS}
+    XRS9  res       0.35 2000 {VDD R9}
+    XRS10 res       0.35 2000 {VDD R10}
+    XRS11 res       0.35 2000 {VDD R11}
+    XRC   res       0.35 3300 {VDD P15}
+    XRB   res       0.35 100  {T U}
+    XCC   cap       8    8    {X3 X}
+    XKP   pfet      4    0.5  {KICK PD VDD VDD}
+    XKBP  pfet      4    0.5  {KICKB KICK VDD VDD}
+    XKN   nfet      1    0.5  {KICK PD VSS VSS}
+    XKBN  nfet      1    0.5  {KICKB KICK VSS VSS}
+    XCKIBC cap      16   16   {KICK IBC}
+    XCKNAB cap      17   17   {KICK NAB}
+    XCKN78 cap      10   10   {KICK N78}
+    XCKG34 cap      18   18   {G34 KICKB}
+    XCKX3  cap      12   12   {X3 KICKB}
+}
+
+# devices drawn as parallel units, since the kit's MIM cap stops at 30 um a side
+set units {XCKIBC 4}
+
+# rows from bottom to top, a "|" closes a deep n-well group
+set rows {
+    {XM7 XM8 XM7C XM8C XM12 XM19S XM18 XM23 XM26 XM27 XM30 XM28 XM29 XM19 XS1 XS5 XS6 XS7}
+    {dnw XDR XDMR1 XM1 XMR XDM11 XD1 | dnw XDM21 XM2 XDM22 XD2 |}
+    {XM3 XM4 XM9 XM9C XM10 XM10C XM11}
+    {XM15 XM21 XM14 XM24 XM16 XM25 XS2 XS3 XS4}
+    {XRS3 XRS4 XR1 XR2 XRS7 XRS8 XRS9 XRS10 XRS11 XRC XRB}
+    {XCC XKP XKBP XKN XKBN XCKIBC XCKNAB XCKN78 XCKG34 XCKX3}
+}
+
+set ports {VDD VSS IBC Y X XF ZP ZN PD PDB}
+
+# resistor segments are about this long
+set segmentLength 100
+
+# pitches in um
+set trackPitch 0.8
+set trunkPitch 1.2
+set deviceGap 3.0
+set rowMargin 3.0
+set wellMargin 3.5
+
+units internal
+snap internal
+drc off
+load ccii -quiet
+
+
+# convert um to internal units
+proc iu {value} { return [expr {int(round($value / 0.005))}] }
+
+proc paintBox {layer x1 y1 x2 y2} {
+    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+    paint $layer
+}
+
+# paint a box centred on a point
+proc paintAt {layer x y width height} {
+    paintBox $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+proc via1At {x y} {
+    paintAt metal1 $x $y 0.26 0.44
+    paintAt metal2 $x $y 0.26 0.44
+    paintAt via1 $x $y 0.26 0.26
+}
+
+proc via2At {x y} {
+    paintAt metal2 $x $y 0.30 0.46
+    paintAt metal3 $x $y 0.42 0.42
+    paintAt via2 $x $y 0.28 0.28
+}
+
+proc via3At {x y} {
+    paintAt metal3 $x $y 0.5 0.5
+    paintAt metal4 $x $y 0.5 0.5
+    paintAt via3 $x $y 0.32 0.32
+}
+
+# record a terminal that drops on metal2 to its net's track
+set terminals {}
+proc terminal {row net x y} {
+    global terminals
+    lappend terminals [list $row $net $x $y]
+}
+
+# generate one device with its lower-left corner at x y, and return its box in um
+proc generate {name kind w l x y} {
+    global segmentLength
+    box values [iu $x] [iu $y] [iu $x] [iu $y]
+    switch $kind {
+        nfet     { magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf 1 botc 0 viagt 100 }
+        nfet_lvt { magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $name w $w l $l nf 1 botc 0 viagt 100 }
+        pfet     { magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $w l $l nf 1 botc 0 viagt 100 }
+        pfet_lvt { magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt $name w $w l $l nf 1 botc 0 viagt 100 }
+        diode    { magic::gencell sky130::sky130_fd_pr__diode_pw2nd_05v5 $name w $w l $l viagt 100 }
+        res {
+            set segments [expr {2 * int(ceil($l / $segmentLength / 2.0))}]
+            # Magic extracts n segments of length s as n s + 0.13 (n - 1) - 4.16 um, so solve for s
+            set length [expr {round(($l + 4.16 - 0.13 * ($segments - 1)) / $segments * 100.0) / 100.0}]
+            magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w $w l $length nx $segments snake 1
+        }
+        cap { magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l }
+    }
+
+    # arrays come out centred, so move every device to its corner
+    move to [iu $x] [iu $y]
+    set result {}
+    foreach value [box values] { lappend result [expr {$value * 0.005}] }
+    return $result
+}
+
+# repeat the units of split devices
+set rows [lmap row $rows {
+    set expanded {}
+    foreach item $row {
+        set count [expr {[dict exists $units $item] ? [dict get $units $item] : 1}]
+        for {set unit 0} {$unit < $count} {incr unit} { lappend expanded $item }
+    }
+    set expanded
+}]
+
+# device table as dicts
+set kindOf {}
+set sizeOf {}
+set netsOf {}
+foreach {name kind w l nets} $devices {
+    dict set kindOf $name $kind
+    dict set sizeOf $name [list $w $l]
+    dict set netsOf $name $nets
+}
+
+# nets that each row's channel carries
+set rowNets {}
+foreach row $rows {
+    set nets {}
+    foreach item $row {
+        if {$item eq "dnw"} {
+            lappend nets VDD
+        } elseif {$item ne "|"} {
+            foreach net [dict get $netsOf $item] { lappend nets $net }
+        }
+    }
+    lappend rowNets [lsort -unique $nets]
+}
+
+# place rows bottom up, each above its own channel
+set y 0.0
+set trackY {}
+set rowIndex 0
+set wellBoxes {}
+foreach row $rows {
+    set nets [lindex $rowNets $rowIndex]
+    set track 0
+    foreach net $nets {
+        dict set trackY $rowIndex $net [expr {$y + 1.0 + $track * $trackPitch}]
+        incr track
+    }
+    set y [expr {$y + 2.0 + $track * $trackPitch + $rowMargin}]
+    set isWellRow [expr {[lsearch $row dnw] >= 0}]
+    if {$isWellRow} { set y [expr {$y + $wellMargin + 1.5}] }
+    set bottom $y
+    set top $y
+    set x 0.0
+    foreach item $row {
+        # open a deep n-well group
+        if {$item eq "dnw"} {
+            set x [expr {$x + $wellMargin + 1.5}]
+            set groupLeft [expr {$x - $wellMargin}]
+            continue
+        }
+
+        # close a deep n-well group with its ring and VDD tap
+        if {$item eq "|"} {
+            set groupRight [expr {$x - $deviceGap + $wellMargin}]
+            lappend wellBoxes [list $groupLeft $bottom $groupRight $rowIndex]
+            set x [expr {$x - $deviceGap + $wellMargin + 10.0}]
+            continue
+        }
+
+        set kind [dict get $kindOf $item]
+        lassign [dict get $sizeOf $item] w l
+        lassign [dict get $netsOf $item] n1 n2 n3 n4
+        set instance $item
+        if {[dict exists $units $item]} { set instance ${item}_[incr unitCount($item)] }
+        lassign [generate $instance $kind $w $l $x $bottom] x1 y1 x2 y2
+        puts [format "placed %-7s %8.2f %8.2f %8.2f %8.2f" $item $x1 $y1 $x2 $y2]
+        set cx [expr {($x1 + $x2) / 2.0}]
+        set cy [expr {($y1 + $y2) / 2.0}]
+        set halfW [expr {($x2 - $x1) / 2.0}]
+        set halfH [expr {($y2 - $y1) / 2.0}]
+        if {$y2 > $top} { set top $y2 }
+        set x [expr {$x2 + $deviceGap}]
+
+        switch -glob $kind {
+            *fet* {
+                # drain and source: stripes run down past the ring
+                set sd [expr {$l / 2.0 + 0.145}]
+                set viaY [expr {$cy - $halfH - 0.6}]
+                foreach side {1 -1} net [list $n1 $n3] {
+                    set sx [expr {$cx + $side * $sd}]
+                    paintBox metal1 [expr {$sx - 0.115}] $viaY [expr {$sx + 0.115}] [expr {$cy - $w / 2.0 + 0.05}]
+                    via1At $sx $viaY
+                    terminal $rowIndex $net $sx $viaY
+                }
+
+                # gate: top contact bar
+                set gy [expr {$cy + $halfH - 0.775}]
+                paintAt metal1 $cx $gy 0.26 0.32
+                paintAt metal2 $cx $gy 0.26 0.32
+                paintAt via1 $cx $gy 0.26 0.26
+                terminal $rowIndex $n2 $cx $gy
+
+                # body: top ring, brought out to the left
+                set by [expr {$cy + $halfH - 0.265}]
+                set bx [expr {$cx - $halfW - 0.7}]
+                paintBox metal1 [expr {$bx - 0.13}] [expr {$by - 0.115}] [expr {$cx - $halfW + 0.6}] [expr {$by + 0.115}]
+                via1At $bx $by
+                terminal $rowIndex $n4 $bx $by
+            }
+            diode {
+                via1At $cx $cy
+                terminal $rowIndex $n2 $cx $cy
+                set by [expr {$cy + $halfH - 0.265}]
+                set bx [expr {$cx - $halfW - 0.7}]
+                paintBox metal1 [expr {$bx - 0.13}] [expr {$by - 0.115}] [expr {$cx - $halfW + 0.6}] [expr {$by + 0.115}]
+                via1At $bx $by
+                terminal $rowIndex $n1 $bx $by
+            }
+            res {
+                set segments [expr {2 * int(ceil($l / $segmentLength / 2.0))}]
+                set offset [expr {($segments - 1) * 0.415}]
+                set ry [expr {$y1 + 1.91}]
+                foreach side {-1 1} net [list $n1 $n2] {
+                    set rx [expr {$cx + $side * $offset}]
+                    paintAt metal1 $rx $ry 0.35 1.9
+                    paintAt mcon $rx $ry 0.17 1.5
+                    via1At $rx $ry
+                    terminal $rowIndex $net $rx $ry
+                }
+            }
+            cap {
+                # top plate: metal4 stub down out of the cap
+                set landY [expr {$y1 - 1.8}]
+                set tx [expr {$x1 + 3.0}]
+                paintBox metal4 [expr {$tx - 0.24}] [expr {$landY - 0.24}] [expr {$tx + 0.24}] [expr {$y1 + 1.5}]
+                via3At $tx $landY
+                via2At $tx $landY
+                terminal $rowIndex $n1 $tx $landY
+
+                # bottom plate: metal3 stub
+                set bx [expr {$x1 + 1.0}]
+                paintBox metal3 [expr {$bx - 0.21}] [expr {$landY - 0.21}] [expr {$bx + 0.21}] [expr {$y1 + 0.3}]
+                via2At $bx $landY
+                terminal $rowIndex $n2 $bx $landY
+            }
+        }
+    }
+    set rowTop($rowIndex) $top
+    set rowRight($rowIndex) $x
+    set y [expr {$top + $rowMargin}]
+    if {$isWellRow} { set y [expr {$y + $wellMargin + 1.5}] }
+    incr rowIndex
+}
+set rowCount $rowIndex
+
+# deep n-wells, each with its nwell ring tied to VDD on the bottom side
+foreach well $wellBoxes {
+    lassign $well left bottom right index
+    set top [expr {$rowTop($index) + $wellMargin}]
+    set bottom [expr {$bottom - $wellMargin}]
+    box values [iu $left] [iu $bottom] [iu $right] [iu $top]
+    sky130::deep_nwell_draw
+    set tapY [expr {$bottom - 0.03}]
+    paintBox mcon [expr {$left + 0.5}] [expr {$tapY - 0.085}] [expr {$left + 4.0}] [expr {$tapY + 0.085}]
+    paintBox metal1 [expr {$left + 0.4}] [expr {$tapY - 0.145}] [expr {$left + 4.1}] [expr {$tapY + 0.145}]
+    via1At [expr {$left + 2.0}] $tapY
+    terminal $index VDD [expr {$left + 2.0}] $tapY
+}
+
+# drops on metal2 to the tracks below each row
+set spans {}
+foreach item $terminals {
+    lassign $item index net x ty
+    set track [dict get $trackY $index $net]
+    paintBox metal2 [expr {$x - 0.07}] $track [expr {$x + 0.07}] $ty
+    via2At $x $track
+    dict lappend spans "$index $net" $x
+}
+
+# nets in more than one channel get a metal4 trunk at the left
+set channels {}
+dict for {key xs} $spans {
+    lassign $key index net
+    dict lappend channels $net $index
+}
+set trunkX {}
+set trunk 0
+dict for {net indices} $channels {
+    if {[llength $indices] > 1} {
+        dict set trunkX $net [expr {-4.0 - $trunk * $trunkPitch}]
+        incr trunk
+    }
+}
+
+# tracks on metal3, trunks on metal4
+dict for {key xs} $spans {
+    lassign $key index net
+    set track [dict get $trackY $index $net]
+    set xs [lsort -real $xs]
+    set left [lindex $xs 0]
+    set right [lindex $xs end]
+    if {[dict exists $trunkX $net]} {
+        set left [dict get $trunkX $net]
+        via3At $left $track
+    }
+    paintBox metal3 [expr {$left - 0.15}] [expr {$track - 0.15}] [expr {$right + 0.15}] [expr {$track + 0.15}]
+}
+dict for {net x} $trunkX {
+    set ys {}
+    foreach index [dict get $channels $net] { lappend ys [dict get $trackY $index $net] }
+    set ys [lsort -real $ys]
+    paintBox metal4 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.24}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.24}]
+}
+
+# port labels on the first track of each port net
+foreach port $ports {
+    set index [lindex [dict get $channels $port] 0]
+    set track [dict get $trackY $index $port]
+    set xs [lsort -real [dict get $spans "$index $port"]]
+    set lx [lindex $xs end]
+    box values [iu [expr {$lx - 0.1}]] [iu [expr {$track - 0.1}]] [iu [expr {$lx + 0.1}]] [iu [expr {$track + 0.1}]]
+    label $port c metal3
+    port make
+}
+
+# write the GDS
+select top cell
+set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+puts "writing $out/ccii.gds"
+gds write $out/ccii.gds
+drc on
+drc check
+drc catchup
+puts "magic drc errors: [drc list count total]"
+foreach {why boxes} [drc listall why] {
+    puts "  [llength $boxes] $why at [lrange [lindex $boxes 0] 0 3]"
+}
+quit -noprompt
