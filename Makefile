@@ -14,7 +14,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Run the whole sign-off, as CI does
-signoff:
+signoff: layout
 	signoff run signoff/pitcap.toml
 	signoff run signoff/ccii.toml
 

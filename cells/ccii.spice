@@ -111,12 +111,8 @@ XDM11 Y VSS Y Y sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XDM21 XF VSS XF XF sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XDM22 XF VSS XF XF sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* well junctions, one p-well for each bulk-driven device
-* Magic extracts no p-well to deep n-well junction, so the layout draws an n+ diode of the same
-* area into the p-wells to carry it into the extracted netlist. The silicon has both junctions.
-* The deep n-well to substrate junction (VDD to VSS) is left out for the same reason.
-* rs_int=0 because the default series resistance makes the diode current numerically noisy (uA steps)
-XDR Y VDD sky130_fd_pr__diode_pw2nd_05v5 area=676 perim=104 rs_int=0
-XD1 Y VDD sky130_fd_pr__diode_pw2nd_05v5 area=676 perim=104 rs_int=0
-XD2 XF VDD sky130_fd_pr__diode_pw2nd_05v5 area=676 perim=104 rs_int=0
+* Magic extracts no well junction, so the p-well to deep n-well junctions of Y and XF and the
+* deep n-well to substrate junction are left out of this netlist, as of the extracted one.
+* Drawn n+ diodes in their place stopped the loop bench's operating point, because the
+* extracted diodes keep the kit's default series resistance.
 .ends

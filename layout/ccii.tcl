@@ -1,18 +1,15 @@
 # ccii conveyor layout
 
 # device sizes
-# name  kind  w  l  nets (MOS: drain gate source body, resistor: ends, cap: top bottom, diode: anode cathode)
+# name  kind  w  l  nets (MOS: drain gate source body, resistor: ends, cap: top bottom)
 set devices {
     XDMR1 nfet      1    20   {Y VSS Y Y}
     XMR   nfet      20   20   {IBC IBC VSS Y}
     XM1   nfet      20   20   {D1 IBC VSS Y}
     XDM11 nfet      1    20   {Y VSS Y Y}
-    XDR   diode     26   26   {Y VDD}
-    XD1   diode     26   26   {Y VDD}
     XDM21 nfet      1    20   {XF VSS XF XF}
     XM2   nfet      20   20   {D2 IBC VSS XF}
     XDM22 nfet      1    20   {XF VSS XF XF}
-    XD2   diode     26   26   {XF VDD}
     XM3   pfet_lvt  40   2    {D1 G34 S3 D2}
     XM4   pfet_lvt  40   2    {D2 G34 S4 D1}
     XM9   pfet_lvt  40   4    {S9 D1 R9 G34}
@@ -76,7 +73,7 @@ set units {XCKIBC 4}
 # rows from bottom to top, a "|" closes a deep n-well group
 set rows {
     {XM7 XM8 XM7C XM8C XM12 XM19S XM18 XM23 XM26 XM27 XM30 XM28 XM29 XM19 XS1 XS5 XS6 XS7}
-    {dnw XDR XDMR1 XM1 XMR XDM11 XD1 | dnw XDM21 XM2 XDM22 XD2 |}
+    {dnw XDMR1 XM1 XMR XDM11 | dnw XDM21 XM2 XDM22 |}
     {XM3 XM4 XM9 XM9C XM10 XM10C XM11}
     {XM15 XM21 XM14 XM24 XM16 XM25 XS2 XS3 XS4}
     {XRS3 XRS4 XR1 XR2 XRS7 XRS8 XRS9 XRS10 XRS11 XRC XRB}
@@ -123,7 +120,7 @@ proc via1At {x y} {
 
 proc via2At {x y} {
     paintAt metal2 $x $y 0.30 0.46
-    paintAt metal3 $x $y 0.42 0.42
+    paintAt metal3 $x $y 0.42 0.34
     paintAt via2 $x $y 0.28 0.28
 }
 
@@ -149,7 +146,6 @@ proc generate {name kind w l x y} {
         nfet_lvt { magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt $name w $w l $l nf 1 botc 0 viagt 100 }
         pfet     { magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $w l $l nf 1 botc 0 viagt 100 }
         pfet_lvt { magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt $name w $w l $l nf 1 botc 0 viagt 100 }
-        diode    { magic::gencell sky130::sky130_fd_pr__diode_pw2nd_05v5 $name w $w l $l viagt 100 }
         res {
             set segments [expr {2 * int(ceil($l / $segmentLength / 2.0))}]
             # Magic extracts n segments of length s as n s + 0.13 (n - 1) - 4.16 um, so solve for s
@@ -274,15 +270,6 @@ foreach row $rows {
                 via1At $bx $by
                 terminal $rowIndex $n4 $bx $by
             }
-            diode {
-                via1At $cx $cy
-                terminal $rowIndex $n2 $cx $cy
-                set by [expr {$cy + $halfH - 0.265}]
-                set bx [expr {$cx - $halfW - 0.7}]
-                paintBox metal1 [expr {$bx - 0.13}] [expr {$by - 0.115}] [expr {$cx - $halfW + 0.6}] [expr {$by + 0.115}]
-                via1At $bx $by
-                terminal $rowIndex $n1 $bx $by
-            }
             res {
                 set segments [expr {2 * int(ceil($l / $segmentLength / 2.0))}]
                 set offset [expr {($segments - 1) * 0.415}]
@@ -370,7 +357,8 @@ dict for {key xs} $spans {
         set left [dict get $trunkX $net]
         via3At $left $track
     }
-    paintBox metal3 [expr {$left - 0.15}] [expr {$track - 0.15}] [expr {$right + 0.15}] [expr {$track + 0.15}]
+    if {$right - $left < 1.0} { set right [expr {$left + 1.0}] }
+    paintBox metal3 [expr {$left - 0.17}] [expr {$track - 0.17}] [expr {$right + 0.17}] [expr {$track + 0.17}]
 }
 dict for {net x} $trunkX {
     set ys {}
