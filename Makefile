@@ -28,5 +28,9 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ccii.tcl > build/layout/magic.log 2>&1 < /dev/null
 	grep -E '^(writing|magic drc)' build/layout/magic.log
 
+# Plot the conveyor layout into doc/
+layout-plot: layout
+	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/ccii.gds doc/ccii_layout.png
+
 clean:
 	rm -rf build
