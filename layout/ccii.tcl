@@ -60,24 +60,23 @@ set devices {
     XKBP  pfet      4    0.5  {KICKB KICK VDD VDD}
     XKN   nfet      1    0.5  {KICK PD VSS VSS}
     XKBN  nfet      1    0.5  {KICKB KICK VSS VSS}
-    XCKIBC cap      16   16   {KICK IBC}
+    XCKIBC cap      32   32   {KICK IBC}
     XCKNAB cap      17   17   {KICK NAB}
     XCKN78 cap      10   10   {KICK N78}
     XCKG34 cap      18   18   {G34 KICKB}
     XCKX3  cap      12   12   {X3 KICKB}
 }
 
-# devices drawn as parallel units, since the kit's MIM cap stops at 30 um a side
-set units {XCKIBC 4}
-
 # rows from bottom to top, a "|" closes a deep n-well group
+# A device named more than once is split into that many parallel units (a cap into a square array),
+# or a resistor into that many pieces in series.
 set rows {
     {XM7 XM8 XM7C XM8C XM12 XM19S XM18 XM23 XM26 XM27 XM30 XM28 XM29 XM19 XS1 XS5 XS6 XS7}
-    {dnw XDMR1 XM1 XMR XDM11 | dnw XDM21 XM2 XDM22 |}
-    {XM3 XM4 XM9 XM9C XM10 XM10C XM11}
-    {XM15 XM21 XM14 XM24 XM16 XM25 XS2 XS3 XS4}
-    {XRS3 XRS4 XR1 XR2 XRS7 XRS8 XRS9 XRS10 XRS11 XRC XRB}
-    {XCC XKP XKBP XKN XKBN XCKIBC XCKNAB XCKN78 XCKG34 XCKX3}
+    {dnw XDMR1 XMR XM1 XM1 XMR XDM11 | dnw XDM21 XM2 XM2 XDM22 |}
+    {XM3 XM4 XM3 XM4 XM9 XM9C XM10 XM10C XM11}
+    {XM15 XM14 XM21 XM24 XM24 XM21 XM14 XM16 XM25 XM25 XM16 XS2 XS3 XS4}
+    {XRS3 XRS4 XRS3 XRS4 XR1 XR2 XR1 XR2 XRS7 XRS8 XRS7 XRS8 XRS9 XRS10 XRS9 XRS10 XRS11 XRC XRB}
+    {XCC XKP XKBP XKN XKBN XCKIBC XCKIBC XCKIBC XCKIBC XCKNAB XCKN78 XCKG34 XCKX3}
 }
 
 set ports {VDD VSS IBC Y X XF ZP ZN PD PDB}
@@ -162,15 +161,11 @@ proc generate {name kind w l x y} {
     return $result
 }
 
-# repeat the units of split devices
-set rows [lmap row $rows {
-    set expanded {}
-    foreach item $row {
-        set count [expr {[dict exists $units $item] ? [dict get $units $item] : 1}]
-        for {set unit 0} {$unit < $count} {incr unit} { lappend expanded $item }
-    }
-    set expanded
-}]
+# count the units of split devices
+set units {}
+foreach row $rows {
+    foreach item $row { dict incr units $item }
+}
 
 # device table as dicts
 set kindOf {}
@@ -191,6 +186,9 @@ foreach row $rows {
             lappend nets VDD
         } elseif {$item ne "|"} {
             foreach net [dict get $netsOf $item] { lappend nets $net }
+            if {[dict get $kindOf $item] eq "res"} {
+                for {set piece 1} {$piece < [dict get $units $item]} {incr piece} { lappend nets ${item}_$piece }
+            }
         }
     }
     lappend rowNets [lsort -unique $nets]
@@ -232,9 +230,30 @@ foreach row $rows {
 
         set kind [dict get $kindOf $item]
         lassign [dict get $sizeOf $item] w l
+        set count [dict get $units $item]
+        if {$count > 1} {
+            if {$kind eq "cap"} {
+                set side [expr {sqrt($count)}]
+                set w [expr {$w / $side}]
+                set l [expr {$l / $side}]
+            } elseif {$kind eq "res"} {
+                set l [expr {$l / $count}]
+            } else {
+                set w [expr {$w / $count}]
+            }
+        }
         lassign [dict get $netsOf $item] n1 n2 n3 n4
         set instance $item
-        if {[dict exists $units $item]} { set instance ${item}_[incr unitCount($item)] }
+        if {$count > 1} {
+            set piece [incr unitCount($item)]
+            set instance ${item}_$piece
+
+            # series pieces meet on nets of their own
+            if {$kind eq "res"} {
+                if {$piece > 1} { set n1 ${item}_[expr {$piece - 1}] }
+                if {$piece < $count} { set n2 ${item}_$piece }
+            }
+        }
         lassign [generate $instance $kind $w $l $x $bottom] x1 y1 x2 y2
         puts [format "placed %-7s %8.2f %8.2f %8.2f %8.2f" $item $x1 $y1 $x2 $y2]
         set cx [expr {($x1 + $x2) / 2.0}]
