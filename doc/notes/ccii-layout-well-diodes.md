@@ -10,4 +10,4 @@ Magic extracts these diodes without `rs_int=0`, so they keep the kit's default s
 
 ## Fix
 
-The drawn diodes and the schematic's well diodes were removed. Magic extracts no p-well to deep n-well or deep n-well to substrate junction, so both the schematic and the extracted netlist now leave these junctions out. What is lost is the reverse leakage and junction capacitance of about 676 um2 of p-well on Y (two wells) and on XF, and the VDD to VSS leakage of the deep n-well. After the fix the phase-margin row gives 57.9 degrees at the slow corner with 20 pF on the extracted layout (signoff run of the conveyor configuration), against a limit of 55 degrees.
+The drawn diodes and the schematic's well diodes were removed. Magic extracts no p-well to deep n-well or deep n-well to substrate junction, so both the schematic and the extracted netlist now leave these junctions out. What is lost is the reverse leakage and junction capacitance of about 676 um2 of p-well on Y (two wells) and on XF, and the VDD to VSS leakage of the deep n-well. After the fix the phase-margin row gives 57.7 degrees at the slow corner with 20 pF on the extracted layout (signoff run of the conveyor configuration), against a limit of 55 degrees.
