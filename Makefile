@@ -3,7 +3,7 @@ SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 
-.PHONY: sim test signoff crossings plots clean
+.PHONY: sim test signoff crossings plots layout layout-plot clean
 
 # Simulate the oscillator at 10 pF, typical corner, and print its period
 sim:
@@ -14,7 +14,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Run the whole sign-off, as CI does
-signoff:
+signoff: layout
 	signoff run signoff/pitcap.toml
 	signoff run signoff/ccii.toml
 
@@ -25,6 +25,16 @@ crossings:
 # Plot the period curves of the last whole sign-off run into doc/
 plots:
 	$(PYTHON) doc/plot_period.py
+
+# Draw the conveyor in Magic into build/layout/ccii.gds
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ccii.tcl > build/layout/magic.log 2>&1 < /dev/null
+	grep -E '^(writing|magic drc)' build/layout/magic.log
+
+# Plot the conveyor layout into doc/
+layout-plot: layout
+	$${PYTHON_EXE:-python3} doc/plot_layout.py build/layout/ccii.gds doc/ccii_layout.png
 
 clean:
 	rm -rf build
