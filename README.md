@@ -85,7 +85,7 @@ You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with pytest, an
 | `cells/` | one hand-written subcircuit a block, and `pitcap.spice`, which wires them |
 | `benches/` | plain ngspice decks, one a row or block, and `measure.py`, the INL, supply and jitter figures taken from their logs |
 | `signoff/` | the sign-off configurations, the locked limits of the specification and `pending`, the open items |
-| `tests/` | unit tests of `measure.py`, with their inputs in `tests/cases/` |
+| `tests/` | unit tests of `measure.py`, with their inputs in `tests/cases/`, and the planted faults that sign-off applies to a copy, in `tests/faults/` |
 | `doc/design_review.rst` | the cases found in review and what covers each |
 | `doc/notes/` | one note for each design failure met so far, with its cause and fix |
 | `doc/plot_period.py` | draws `doc/period.png` from the inl bench logs |
