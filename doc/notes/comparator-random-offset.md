@@ -56,3 +56,27 @@ The whole oscillator with this cell (signoff sim, schematic, typical) gave a per
 On the comparator testbench each comparator draws 1.04 uA idle and 1.72 uA after a decision at typical. In the running oscillator at typical and 10 pF, the state after a decision lasts only about two delays a period, and a probe on each comparator's supply reads 1.07 and 1.09 uA on average, under the 1.2 uA that pitcap architecture, Budgets gives a comparator. The macro draws 9.38 uW against 12 uW. The delay has about doubled, but it is nearly constant in C, so the bow and the supply shift stay small.
 
 The preamplifier's W=32 devices have their gates on VL and VH, which are taps of several hundred kohm, so each crossing kicks the tap. In the whole oscillator at typical the window at the crossings is wider than the DC taps by 30, 9.4 and 4.1 mV at 2, 8 and 20 pF, about 160 ns of period at 10 pF, against about 58 ns with the previous cell. The term is nearly flat in C and does not follow VDD, so the period, gain, INL and supply rows hold, but the comparator testbench times its crossings against the kicked tap and does not see it. The period model must take its window from the loop, or the taps need decoupling. This stays open.
+
+## Mismatch run of the comparator testbench
+
+The comparator testbench was run with fixed-seed mismatch at typical (`signoff sim signoff/pitcap.toml comparator --corner typical --samples 20 --out build/cmp-mc`, schematic). Sample 20 had not finished when these figures were taken, so they cover samples 1 to 19. Each delay is timed from the crossing of the sensor node with its own tap, so a random offset shows up as a delay that moves with the slope.
+
+| Figure | Smallest | Largest | Mean | Sigma |
+|---|---|---|---|---|
+| Offset, lower (mV) | -6.76 | 5.00 | -0.83 | 3.15 |
+| Offset, upper (mV) | -4.76 | 6.36 | 0.87 | 3.42 |
+| Window offset (mV) | -8.93 | 11.08 | 1.70 | 5.06 |
+| Delay, lower, 2 pF (ns) | 65.3 | 92.1 | 76.9 | 8.1 |
+| Delay, lower, 10 pF, 1.1 V (ns) | 24.4 | 156.4 | 89.3 | 36.1 |
+| Delay, lower, 10 pF, 1.3 V (ns) | 35.1 | 139.2 | 85.5 | 28.9 |
+| Delay, lower, 20 pF (ns) | -16.8 | 211.6 | 96.5 | 61.8 |
+| Delay, upper, 2 pF (ns) | 60.7 | 95.0 | 76.6 | 9.4 |
+| Delay, upper, 10 pF, 1.1 V (ns) | 23.2 | 156.8 | 89.5 | 39.6 |
+| Delay, upper, 10 pF, 1.3 V (ns) | 30.9 | 142.5 | 85.8 | 32.8 |
+| Delay, upper, 20 pF (ns) | -16.2 | 209.5 | 97.0 | 67.5 |
+| Bow, lower (ns) | 1.49 | 3.41 | 2.23 | 0.56 |
+| Bow, upper (ns) | 1.19 | 4.43 | 2.93 | 0.99 |
+| Shift at 10 pF, lower (ns) | 0.55 | 17.16 | 5.93 | 5.58 |
+| Shift at 10 pF, upper (ns) | 0.86 | 14.27 | 6.90 | 3.40 |
+
+The run confirms about 3 mV rms a comparator. The window offset row (1 mV) is a systematic row, but 17 of the 19 samples lie outside it. The shift rows hold at every corner without mismatch, yet 16 of the 19 samples exceed 5 ns in one comparator, because an offset that does not follow VDD is crossed at a slope that does. Three samples report a failure, each a negative delay at 20 pF, where an offset of a few mV trips the comparator before its tap is reached. The bow stays under 4.5 ns in every sample. These are the same random offsets that break the supply row under mismatch.
