@@ -59,24 +59,24 @@ The preamplifier's W=32 devices have their gates on VL and VH, which are taps of
 
 ## Mismatch run of the comparator testbench
 
-The comparator testbench was run with fixed-seed mismatch at typical (`signoff sim signoff/pitcap.toml comparator --corner typical --samples 20 --out build/cmp-mc`, schematic). Sample 20 had not finished when these figures were taken, so they cover samples 1 to 19. Each delay is timed from the crossing of the sensor node with its own tap, so a random offset shows up as a delay that moves with the slope.
+The comparator testbench was run with 20 fixed-seed mismatch samples at typical (`signoff sim signoff/pitcap.toml comparator --corner typical --samples 20 --out build/cmp-mc`, schematic). Each delay is timed from the crossing of the sensor node with its own tap, so a random offset shows up as a delay that moves with the slope.
 
 | Figure | Smallest | Largest | Mean | Sigma |
 |---|---|---|---|---|
-| Offset, lower (mV) | -6.76 | 5.00 | -0.83 | 3.15 |
-| Offset, upper (mV) | -4.76 | 6.36 | 0.87 | 3.42 |
-| Window offset (mV) | -8.93 | 11.08 | 1.70 | 5.06 |
-| Delay, lower, 2 pF (ns) | 65.3 | 92.1 | 76.9 | 8.1 |
-| Delay, lower, 10 pF, 1.1 V (ns) | 24.4 | 156.4 | 89.3 | 36.1 |
-| Delay, lower, 10 pF, 1.3 V (ns) | 35.1 | 139.2 | 85.5 | 28.9 |
-| Delay, lower, 20 pF (ns) | -16.8 | 211.6 | 96.5 | 61.8 |
-| Delay, upper, 2 pF (ns) | 60.7 | 95.0 | 76.6 | 9.4 |
-| Delay, upper, 10 pF, 1.1 V (ns) | 23.2 | 156.8 | 89.5 | 39.6 |
-| Delay, upper, 10 pF, 1.3 V (ns) | 30.9 | 142.5 | 85.8 | 32.8 |
-| Delay, upper, 20 pF (ns) | -16.2 | 209.5 | 97.0 | 67.5 |
-| Bow, lower (ns) | 1.49 | 3.41 | 2.23 | 0.56 |
-| Bow, upper (ns) | 1.19 | 4.43 | 2.93 | 0.99 |
-| Shift at 10 pF, lower (ns) | 0.55 | 17.16 | 5.93 | 5.58 |
-| Shift at 10 pF, upper (ns) | 0.86 | 14.27 | 6.90 | 3.40 |
+| Offset, lower (mV) | -6.76 | 5.00 | -0.61 | 3.21 |
+| Offset, upper (mV) | -4.76 | 6.36 | 0.95 | 3.35 |
+| Window offset (mV) | -8.93 | 11.08 | 1.56 | 4.96 |
+| Delay, lower, 2 pF (ns) | 65.3 | 92.1 | 76.4 | 8.2 |
+| Delay, lower, 10 pF, 1.1 V (ns) | 24.4 | 156.4 | 86.9 | 36.8 |
+| Delay, lower, 10 pF, 1.3 V (ns) | 35.1 | 139.2 | 83.5 | 29.5 |
+| Delay, lower, 20 pF (ns) | -16.8 | 211.6 | 92.3 | 63.1 |
+| Delay, upper, 2 pF (ns) | 60.7 | 95.0 | 76.7 | 9.2 |
+| Delay, upper, 10 pF, 1.1 V (ns) | 23.2 | 156.8 | 90.4 | 38.8 |
+| Delay, upper, 10 pF, 1.3 V (ns) | 30.9 | 142.5 | 86.6 | 32.1 |
+| Delay, upper, 20 pF (ns) | -16.2 | 209.5 | 98.6 | 66.1 |
+| Bow, lower (ns) | 1.10 | 3.41 | 2.18 | 0.60 |
+| Bow, upper (ns) | 1.19 | 4.43 | 2.98 | 0.99 |
+| Shift at 10 pF, lower (ns) | 0.55 | 17.16 | 5.90 | 5.44 |
+| Shift at 10 pF, upper (ns) | 0.86 | 14.27 | 6.86 | 3.31 |
 
-The run confirms about 3 mV rms a comparator. The window offset row (1 mV) is a systematic row, but 17 of the 19 samples lie outside it. The shift rows hold at every corner without mismatch, yet 16 of the 19 samples exceed 5 ns in one comparator, because an offset that does not follow VDD is crossed at a slope that does. Three samples report a failure, each a negative delay at 20 pF, where an offset of a few mV trips the comparator before its tap is reached. The bow stays under 4.5 ns in every sample. These are the same random offsets that break the supply row under mismatch.
+The run confirms about 3 mV rms a comparator. The window offset row (1 mV) is a systematic row, but 18 of the 20 samples lie outside it. The shift rows hold at every corner without mismatch, yet 17 of the 20 samples exceed 5 ns in one comparator, because an offset that does not follow VDD is crossed at a slope that does. Three samples report a failure, each a negative delay at 20 pF, where an offset of a few mV trips the comparator before its tap is reached. The bow stays under 4.5 ns in every sample. These are the same random offsets that break the supply row under mismatch.
