@@ -55,7 +55,7 @@ Every comparator target holds at every crossing, and the release glitch is 0 ns 
 
 ## Bias, divider, control and steer
 
-Bench blocks. Its latch rigs run at fixed 1.1 V and 1.3 V, so the latch shift is the same at both slow crossings.
+Bench blocks. Its latch rigs run at fixed 1.1 V and 1.3 V, so the latch shift is the same at both slow crossings. This table was made before the latch's PMOS stacks were swapped (control note on charge sharing), after which the latch shift at typical is 0.39 ns (blocks bench, signoff sim).
 
 | Crossing | Current bias / divider / control (uA) | IBC / tail (nA) | Tap ratio Y / VL / VH | Set / reset delay (ns) | Latch shift (ns) | Power-down bias / divider / control / steer (nA) | SENSE leakage (pA) |
 |---|---|---|---|---|---|---|---|
