@@ -118,7 +118,9 @@ otherwise. A case that no run covers yet says so.
      - IBC kick cut from 32 to 28 um. The kick stays open loop and is 2 um from
        the size at which this crossing fails again.
      - wakeup row at the project corner fast_rc_high: first edge 9.64 us,
-       second period 0.038% (signoff sim, schematic)
+       second period 0.038% (signoff sim, schematic); with the extracted
+       conveyor the row holds there but the first edge at slow is 22.05 us,
+       open (CI run, see the pending list)
    * - 12
      - ss, 0 C, 1.3 V: the conveyor loop gives 54.1 degrees at 2 and 20 pF,
        because its currents, and so its unity gain, rise with the supply. From
@@ -127,4 +129,5 @@ otherwise. A case that no run covers yet says so.
      - Cc raised from 8 to 10 um, and a project row holds the margin at 1.1 and
        1.3 V at every corner.
      - phase_margin_supply row (loop bench): 57.6 deg worst, at slow and 1.3 V
-       (signoff sim, schematic)
+       (signoff sim, schematic); 58.5 deg with the extracted conveyor, and the
+       conveyor alone gives 57.7 deg extracted (CI run)

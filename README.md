@@ -6,7 +6,7 @@ The macro is a relaxation oscillator. A second-generation current conveyor copie
 
     T = 2 C (VH - VL) / I + 2 (tdL + tdH) = (10/3) RX (C + Cp) + 2 (tdL + tdH)
 
-The conveyor's amplifier uses a tail-less NMOS input pair driven through its bodies, in deep n-well, with local positive feedback through the crossed bodies of its PMOS loads, so that Y can sit near ground. Every block is transistor-level SPICE. Nothing is drawn yet.
+The conveyor's amplifier uses a tail-less NMOS input pair driven through its bodies, in deep n-well, with local positive feedback through the crossed bodies of its PMOS loads, so that Y can sit near ground. Every block is transistor-level SPICE. The conveyor is drawn in Magic, and the whole oscillator is signed off with its extracted netlist in place of its schematic.
 
 ## Block diagram
 
@@ -41,44 +41,63 @@ With PD high the divider is opened, every bias is off, SENSE is tied to the lowe
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from `signoff run signoff/pitcap.toml` and `signoff run signoff/ccii.toml` at commit e5155c7, both of which ended SIGNOFF OPEN. Typical is tt, 1.2 V, 27 C; slow is ss, 1.1 V, 0 C with high R and C; fast is ff, 1.3 V, 70 C with low R and C.
+The figures below come from `.ci/run` in a clean clone at commit 63b342f, which ended SIGNOFF OPEN for the whole oscillator and SIGNOFF PASS for the conveyor. Every row of the whole oscillator ran with the extracted conveyor and the other blocks as schematics. The sign-off labels these figures "on the schematic", which the pending list records as a fault of the tool. Typical is tt, 1.2 V, 27 C; slow is ss, 1.1 V, 0 C with high R and C; fast is ff, 1.3 V, 70 C with low R and C. fast_rc_high is the project's own corner, ff, 1.3 V, 70 C with high R and C, where the first cut failed to start cleanly.
 
-| Row of the specification | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| Period at 10 pF | 4.5 to 7.5 us | 6.09 us | 6.83 us | 5.35 us | met |
-| Gain, 2 to 20 pF | 0.54 to 0.66 us/pF (typical) | 0.554 us/pF | | | met |
-| Period INL, endpoint fit | 1% of span | 0.35% | 0.39% | 0.33% | met |
-| Period shift over 1.1 to 1.3 V at 10 pF | 1% | 0.72% | 0.85% | 0.42% | met |
-| Conveyor phase margin, 2 pF / 20 pF | 55 deg | 58.0 / 57.9 deg | 56.0 / 55.9 deg | 62.5 / 62.3 deg | met on the schematic, conveyor not drawn |
-| First edge after release, 10 pF | 20 us | 10.3 us | 15.3 us | 7.5 us | met |
-| Second period against settled, 10 pF | 1% | 0.004% | 0.015% | 0.026% | met |
-| Power-down current (fast, 1.3 V, 70 C) | 50 nA | | | 7.0 nA | met |
-| Power at 10 pF (typical) | 12 uW | 9.38 uW | | | met |
-| Model period against transistors | 2% | | | | open, no model yet |
-| INL, stretch | 0.3% of span | 0.35% | 0.39% | 0.33% | missed, stretch |
-| Period jitter at 10 pF, stretch | 100 ppm rms | 1064 ppm | 1072 ppm | 1093 ppm | missed, stretch (estimate) |
-| Untrimmed period spread at 10 pF | reported | 2.7% sigma/mean, 20 samples | | | reported |
+| Row of the specification | Limit | Typical | Slow | Fast | fast_rc_high | Status |
+|---|---|---|---|---|---|---|
+| Period at 10 pF | 4.5 to 7.5 us | 6.13 us | 6.88 us | 5.39 us | 7.24 us | met |
+| Gain, 2 to 20 pF | 0.54 to 0.66 us/pF (typical) | 0.625 us/pF |  |  |  | met, but taken from the false 2 pF point |
+| Period INL, endpoint fit | 1% of span | 10.78 % | 0.36 % | 0.32 % | 0.18 % | missed at typical (false cycle at 2 pF), open |
+| Period shift over 1.1 to 1.3 V at 10 pF | 1% | 0.65 % | 0.79 % | 0.53 % | 0.81 % | met |
+| Conveyor phase margin, worst of 2 and 20 pF | 55 deg | 62.1 deg | 60.7 deg | 66.1 deg | 62.1 deg | met |
+| Phase margin at 1.1 and 1.3 V (project row) | 55 deg | 61.2 deg | 58.5 deg | 66.1 deg | 62.1 deg | met |
+| First edge after release, 10 pF | 20 us | 16.25 us | 22.05 us | 10.86 us | 11.03 us | missed at slow, open |
+| Second period against settled, 10 pF | 1% | 0.190 % | 0.089 % | 0.043 % | 0.092 % | met |
+| Power-down current (fast, 1.3 V, 70 C) | 50 nA |  |  | 7.54 nA |  | met |
+| Power at 10 pF (typical) | 12 uW | 9.37 uW |  |  |  | met |
+| Model period against transistors | 2% | | | | | open, no model yet |
+| INL, stretch | 0.3% of span | 10.78 % | 0.36 % | 0.32 % | 0.18 % | missed, stretch |
+| Period jitter at 10 pF, stretch (estimate) | 100 ppm rms | 958 ppm | 964 ppm | 981 ppm | 888 ppm | missed, stretch |
+| Supply shift under mismatch (project row, 10 samples, typical) | 1% | 0.13 to 1.26% | | | | missed, open |
+| Untrimmed period spread at 10 pF | reported | 2.2% sigma/mean, 20 samples | | | | reported |
 
-The conveyor's IBC kick and Cc were changed after that run, for a start-up crossing and for the phase margin at 1.3 V. The wake-up and phase margin figures of that change, from signoff sim on the schematic rather than signoff run, are in the conveyor notes on the start-up crossing and on the phase margin over supply.
-
-The project adds one row of its own. Random conveyor and comparator offsets do not scale with the supply, so the supply bench also runs under 10 fixed-seed mismatch samples at typical. It gives 0.27 to 1.29%, with 4 of 10 samples over 1%, and stays open.
+The project adds two rows of its own. The conveyor's phase margin is held at both ends of the supply range, because the first cut gave 54.1 degrees at ss, 0 C, 1.3 V. Random conveyor and comparator offsets do not scale with the supply, so the supply bench also runs under 10 fixed-seed mismatch samples at typical, and that row stays open.
 
 The jitter figure is an estimate from .noise of the two output currents alone, integrated over each ramp. It leaves out comparator and tap noise, so it is a lower bound. ngspice has no periodic noise analysis. The shot-noise floor of a 3 pC ramp is about 163 ppm, so the stretch row is out of reach in this architecture.
 
+## Conveyor layout
+
+![Conveyor layout](doc/ccii_layout.png)
+
+`layout/ccii.tcl` draws the conveyor from the kit's Magic device generators, in hand-placed rows with hand-written wiring. It is 97,213 um2, and its extraction adds 3,240 fF of wiring capacitance (figures ccii.area_um2 and ccii.wiring_fF of the conveyor's sign-off in the same CI run). Its sign-off finds no DRC error in KLayout or Magic, matches it by LVS, and holds the phase-margin row on the extracted netlist at every corner (57.7 degrees worst, at slow with 20 pF).
+
+| Structure | As drawn |
+|---|---|
+| MR and M1 | common-centroid fingers with dummies at both ends, in one p-well inside deep n-well |
+| M2 | two fingers between its dummies, in its own p-well and deep n-well, so not in one centroid with M1 and MR |
+| M14, M21, M24 and cascodes M16, M25 | common-centroid fingers |
+| M3 and M4 | interdigitated, each finger in its own n-well |
+| RS3 and RS4, R1 and R2, RS7 and RS8, RS9 and RS10 | halves interleaved, with a dummy resistor at each end of the group |
+| guard rings | one for each device, from the generator |
+
+Magic extracts no well junction, so the p-well to deep n-well junctions of Y and XF and the deep n-well to substrate junction are kept as kit diodes in `cells/pitcap.spice`, beside the conveyor. The conveyor's own benches run without them.
+
 ![Period and INL over sensor capacitance](doc/period.png)
 
-The plot is drawn by `doc/plot_period.py` from the inl bench logs of the same run. Every open item, with its reason, stands in `signoff/pending`, which CI prints.
+The plot is drawn by `doc/plot_period.py` from the inl bench logs of the same run, so its typical curve carries the false cycle at 2 pF. Every open item, with its reason, stands in `signoff/pending`, which CI prints.
 
 ## Using it
 
-You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with pytest, and the sign-off command `signoff`, a tool this project needs: it runs every bench at every corner and judges each row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need ngspice 45, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with pytest, and the sign-off command `signoff`, a tool this project needs: it runs every bench at every corner and judges each row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make sim` | simulates the whole oscillator at 10 pF at the typical corner and prints its period and power |
 | `make test` | runs the unit tests of the project's own measurements (INL, supply shift, jitter estimate) |
+| `make layout` | draws the conveyor into `build/layout/ccii.gds` |
+| `make crossings` | runs the block benches at the crossings of the ranges into `build/crossings/`, outside the sign-off |
 
-`make signoff` runs both configurations at every corner, as CI does, and `make plots` redraws `doc/period.png` from the last whole run (it needs matplotlib). `.ci/run` installs what CI needs, runs `make test`, runs `signoff run` on `signoff/pitcap.toml` and `signoff/ccii.toml`, and prints `signoff/pending`.
+`make signoff` draws the conveyor and runs both configurations at every corner, as CI does. `make plots` redraws `doc/period.png` from the last whole run (it needs matplotlib), and `make layout-plot` redraws `doc/ccii_layout.png` with the klayout Python module. `.ci/run` installs what CI needs, runs `make test`, draws the conveyor, runs `signoff run` on `signoff/pitcap.toml` and `signoff/ccii.toml`, and prints `signoff/pending`.
 
 ## Files
 
@@ -90,4 +109,7 @@ You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with pytest, an
 | `tests/` | unit tests of `measure.py`, with their inputs in `tests/cases/`, and the planted faults that sign-off applies to a copy, in `tests/faults/` |
 | `doc/design_review.rst` | the cases found in review and what covers each |
 | `doc/notes/` | one note for each design failure met so far, with its cause and fix |
+| `layout/ccii.tcl` | the Magic script that draws the conveyor |
+| `sweeps/` | the crossings of the ranges, as extra corners and a script that runs the block benches there |
 | `doc/plot_period.py` | draws `doc/period.png` from the inl bench logs |
+| `doc/plot_layout.py` | draws `doc/ccii_layout.png` from the conveyor's GDS |

@@ -22,3 +22,7 @@ The two PMOS of each stack were swapped in place, so that the input-gated device
 | latch shift at typical | | 0.39 ns |
 
 The after column is from `signoff sim signoff/pitcap.toml BENCH --corner NAME [--at vdd=1.2] --samples 0` (supply, osc, inl, powerdown and blocks benches). The before column is from the signoff run above.
+
+## Still open
+
+The first whole run after the swap (`.ci/run` in a clean clone, commit e786f37) gave a false short cycle at typical and 2 pF in the INL sweep: 0.397 us against about 1.8 us expected, so the INL row read 10.8% of span there, while the other corners gave 0.18 to 0.37%. The run before the swap gave 0.35% at typical. The cause is not located, and the INL row stands in the pending list with that figure. The next step is the inl bench at 2 pF with the latch nodes and both comparator outputs saved, to see which input sets the latch.
