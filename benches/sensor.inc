@@ -12,3 +12,9 @@ csensor sensor 0 {csense}
 rleak sensor 0 1g
 cout out 0 1p
 rpd pddrive pd 1k
+
+* Integration accuracy for the whole macro. At the default reltol of 1e-3 the
+* trapezoidal rule took 4 to 5 ns steps across a comparator edge, and in one such
+* step Newton landed the latch in its other state with no input set (note on the
+* false latch flip from a long time step).
+.option reltol=1e-4

@@ -23,6 +23,6 @@ The two PMOS of each stack were swapped in place, so that the input-gated device
 
 The after column is from `signoff sim signoff/pitcap.toml BENCH --corner NAME [--at vdd=1.2] --samples 0` (supply, osc, inl, powerdown and blocks benches). The before column is from the signoff run above.
 
-## Still open
+## Later false cycle
 
-The first whole run after the swap (`.ci/run` in a clean clone, commit e786f37) gave a false short cycle at typical and 2 pF in the INL sweep: 0.397 us against about 1.8 us expected, so the INL row read 10.8% of span there, while the other corners gave 0.18 to 0.37%. The run before the swap gave 0.35% at typical. The cause is not located, and the INL row stands in the pending list with that figure. The next step is the inl bench at 2 pF with the latch nodes and both comparator outputs saved, to see which input sets the latch.
+The first whole run after the swap (`.ci/run` in a clean clone, commit e786f37) gave a false short cycle at typical and 2 pF in the INL sweep: 0.397 us, so the INL row read 10.8% of span there. It was not charge sharing: no stack node moved before the flip, and a shorter time step removed it. The note on the false latch flip from a long time step gives the runs and the fix in the bench fixture.
