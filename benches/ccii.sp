@@ -46,14 +46,9 @@ let idd_ua = i(vconveyor) * 1e6
 let ibody_y_na = i(vy) * 1e9
 print x_offset_mv i_x_ua idd_ua ibody_y_na
 
-* junction currents of the bulk-driven devices and crossed-body loads
-* Each load's body junction is forward-biased by its source (after its degeneration) minus the other drain.
-* These device names hold on the schematic only.
-let ibody_mr_na = (@m.xdut.xmr.msky130_fd_pr__nfet_01v8[ibs] + @m.xdut.xmr.msky130_fd_pr__nfet_01v8[ibd]) * 1e9
-let ibody_m1_na = (@m.xdut.xm1.msky130_fd_pr__nfet_01v8[ibs] + @m.xdut.xm1.msky130_fd_pr__nfet_01v8[ibd]) * 1e9
-let ibody_m2_na = (@m.xdut.xm2.msky130_fd_pr__nfet_01v8[ibs] + @m.xdut.xm2.msky130_fd_pr__nfet_01v8[ibd]) * 1e9
-let ibody_m3_na = (@m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[ibs] + @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[ibd]) * 1e9
-let ibody_m4_na = (@m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[ibs] + @m.xdut.xm4.msky130_fd_pr__pfet_01v8_lvt[ibd]) * 1e9
+* junction currents of the bulk-driven wells, and the forward bias of the crossed-body loads
+* Each load's body junction is forward-biased by its source (after its degeneration) minus the
+* other drain. Only nets are probed, so the figures hold on the schematic and on the extraction.
 let ibody_xf_na = i(vxf) * 1e9
 let load_forward_mv = (v(xdut.s3) - v(xdut.d2)) * 1e3
 let load_forward_other = (v(xdut.s4) - v(xdut.d1)) * 1e3
@@ -61,7 +56,7 @@ if load_forward_other > load_forward_mv
   let load_forward_mv = load_forward_other
 end
 print load_forward_mv
-print ibody_mr_na ibody_m1_na ibody_m2_na ibody_m3_na ibody_m4_na ibody_xf_na
+print ibody_y_na ibody_xf_na
 
 * Z to X ratios at 1.1 V and 1.3 V
 dc vsupply 1.1 1.3 0.2

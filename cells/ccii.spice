@@ -87,15 +87,18 @@ XM30 ZN T P2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd
 * the fast corner, and a smaller IBC kick leaves the slow corner waiting on the pair current.
 * The IBC kick is 28 um because 30 um already overdrives the pair at ff, 1.3 V, 70 C with
 * res and cap high, where D1 and D2 then collapse and X sits near 0.5 V for about 5 us.
+* N78 and X3 take 14 um, not the 10 and 12 um sized on the schematic, because the drawn
+* wiring adds about 150 fF to each node and shrinks its kick; 15 um on X3 or 16 um on N78
+* already gives 0.37 to 0.60% second-period error at ff, 1.3 V, 70 C with res and cap high.
 XKP KICK PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XKN KICK PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XKBP KICKB KICK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XKBN KICKB KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XCKIBC KICK IBC sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 XCKNAB KICK NAB sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-XCKN78 KICK N78 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCKN78 KICK N78 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCKG34 G34 KICKB sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-XCKX3 X3 KICKB sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCKX3 X3 KICKB sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * power-down clamps
 * L=0.5 for low off leakage at the fast corner

@@ -64,9 +64,9 @@ set devices {
     XKBN  nfet      1    0.5  {KICKB KICK VSS VSS}
     XCKIBC cap      28   28   {KICK IBC}
     XCKNAB cap      17   17   {KICK NAB}
-    XCKN78 cap      10   10   {KICK N78}
+    XCKN78 cap      14   14   {KICK N78}
     XCKG34 cap      18   18   {G34 KICKB}
-    XCKX3  cap      12   12   {X3 KICKB}
+    XCKX3  cap      14   14   {X3 KICKB}
 }
 
 # rows from bottom to top, a "|" closes a deep n-well group

@@ -12,7 +12,7 @@ The three corners of the specification leave most combinations of process, passi
 | typical_rc_low | tt | 1.2 V | 27 C | low |
 | typical_rc_high | tt | 1.2 V | 27 C | high |
 
-Every figure here is from the schematic, with no mismatch. Each run was `signoff sim sweeps/crossings.toml BENCH --corner NAME [--at vdd=X] --samples 0`, for example `signoff sim sweeps/crossings.toml loop --corner slow --at vdd=1.3 --samples 0`. The conveyor runs were made after its start-up and phase-margin changes, and before the drawn conveyor replaced its schematic in the whole oscillator.
+The tables below are from one `make crossings` run at commit 089fe2f with the N78 and X3 kick caps at 14 um (the change that follows it), which runs `signoff sim sweeps/crossings.toml BENCH --corner NAME [--at vdd=X] --samples 0` for each bench and crossing, for example `signoff sim sweeps/crossings.toml loop --corner slow --at vdd=1.3 --samples 0`. It took 8 min 51 s with six runs at a time. The conveyor is the drawn one, extracted (capacitance only), in every bench that holds it (ccii, loop, osc, wakeup); the other blocks are schematic, and there is no mismatch. The sign-off labels these figures "on the schematic" (pending item extracted_label).
 
 ## Failures found and mended
 
@@ -23,19 +23,35 @@ Two crossings failed on the first cut, and both now hold as rows of the sign-off
 
 ## Conveyor
 
-Benches ccii, loop and wakeup. The phase margin is the worst of 2 and 20 pF at 1.1 and 1.3 V.
+Benches ccii, loop and wakeup, extracted conveyor. The phase margin is the worst of 2 and 20 pF at the crossing's supply; the project row phase_margin_supply covers 1.1 and 1.3 V at every corner of the sign-off.
 
 | Crossing | startup_us | x_peak_pct | x_offset_mv | Z+ / Z- ratio shift | phase margin | first_edge_us | second_period_error_pct |
 |---|---|---|---|---|---|---|---|
-| slow, 1.1 V | 17.00 | 108.8 | -0.79 | -0.095 / 0.076% | 59.3 deg | 18.67 | 0.085 |
-| slow, 1.3 V | 11.47 | 108.8 | -0.22 | -0.094 / 0.076% | 57.6 deg | 13.47 | 0.041 |
-| fast, 1.1 V | 10.29 | 100.7 | 0.18 | 0.026 / 0.066% | 67.1 deg | 10.89 | 0.041 |
-| slow_rc_low | 18.14 | 107.8 | -0.84 | -0.218 / 0.098% | 60.0 deg | 18.58 | 0.048 |
-| fast_rc_high | 8.78 | 109.0 | 0.60 | 0.111 / 0.062% | 62.2 deg | 9.64 | 0.038 |
-| typical_rc_low | 13.46 | 103.6 | -0.11 | -0.080 / 0.072% | 62.1 deg | 12.91 | 0.098 |
-| typical_rc_high | 11.62 | 104.5 | -0.11 | 0.018 / 0.058% | 59.4 deg | 12.61 | 0.007 |
+| slow, 1.1 V | 18.91 | 115.3 | -0.78 | -0.133 / 0.084% | 63.3 deg | 17.86 | 0.071 |
+| slow, 1.3 V | 9.39 | 114.2 | -0.20 | -0.131 / 0.084% | 61.2 deg | 11.19 | 0.020 |
+| fast, 1.1 V | 14.29 | 104.6 | 0.22 | 0.017 / 0.070% | 70.6 deg | 8.04 | 0.249 |
+| slow_rc_low | 21.31 | 125.1 | -0.83 | -0.285 / 0.111% | 64.5 deg | 19.11 | 0.278 |
+| fast_rc_high | 11.19 | 167.5 | 0.66 | 0.114 / 0.064% | 64.8 deg | 8.19 | 0.048 |
+| typical_rc_low | 13.50 | 107.7 | -0.09 | -0.111 / 0.080% | 66.1 deg | 10.31 | 0.033 |
+| typical_rc_high | 12.69 | 114.0 | -0.09 | 0.006 / 0.062% | 62.6 deg | 10.29 | 0.007 |
 
-At slow_rc_low the Z+ ratio shift misses its 0.15% block target, which is a stretch row. The first edge leaves only 1.3 us of margin at slow and at slow_rc_low.
+At slow_rc_low the Z+ ratio shift, -0.285%, misses the project's 0.15% stretch row ccii_ratio_zp (the schematic gave -0.218%); it is a DC figure that the kicks do not touch. The first edge leaves 0.9 us of margin at slow_rc_low and 2.1 us at slow. X peaks at 167% of its final value at fast_rc_high, where the second period is still within 0.05%.
+
+## Whole oscillator
+
+Bench osc at 10 pF, extracted conveyor. Every period and power row holds at every crossing.
+
+| Crossing | period (us) | duty (%) | window (% of VDD) | SENSE min / max (V) | power (uW) |
+|---|---|---|---|---|---|
+| slow, 1.1 V | 6.884 | 48.2 | 28.20 | 0.525 / 0.835 | 7.53 |
+| slow, 1.3 V | 6.825 | 48.2 | 29.67 | 0.610 / 0.995 | 9.99 |
+| fast, 1.1 V | 5.416 | 48.4 | 31.09 | 0.507 / 0.849 | 9.21 |
+| slow_rc_low | 5.135 | 48.3 | 28.17 | 0.524 / 0.834 | 8.93 |
+| fast_rc_high | 7.240 | 48.2 | 32.56 | 0.585 / 1.008 | 10.35 |
+| typical_rc_low | 5.224 | 48.3 | 30.28 | 0.558 / 0.922 | 10.38 |
+| typical_rc_high | 7.010 | 48.3 | 30.22 | 0.559 / 0.922 | 8.72 |
+
+The supply, INL and power-down benches were not run at the crossings; they run at the four corners of the sign-off.
 
 ## Comparators
 
@@ -55,20 +71,20 @@ Every comparator target holds at every crossing, and the release glitch is 0 ns 
 
 ## Bias, divider, control and steer
 
-Bench blocks. Its latch rigs run at fixed 1.1 V and 1.3 V, so the latch shift is the same at both slow crossings. This table was made before the latch's PMOS stacks were swapped (control note on charge sharing), after which the latch shift at typical is 0.39 ns (blocks bench, signoff sim).
+Bench blocks, after the latch's PMOS stacks were swapped (control note on charge sharing). Its latch rigs run at fixed 1.1 V and 1.3 V, so the latch shift is the same at both slow crossings.
 
 | Crossing | Current bias / divider / control (uA) | IBC / tail (nA) | Tap ratio Y / VL / VH | Set / reset delay (ns) | Latch shift (ns) | Power-down bias / divider / control / steer (nA) | SENSE leakage (pA) |
 |---|---|---|---|---|---|---|---|
-| slow, 1.1 V | 0.279 / 0.418 / 0.218 | 186.0 / 47.5 | 0.1493 / 0.4976 / 0.7463 | 0.83 / 0.80 | 0.70 | 0.043 / 0.005 / 0.022 / 0.107 | 4.4 |
-| slow, 1.3 V | 0.283 / 0.498 / 0.220 | 188.7 / 47.9 | 0.1498 / 0.4994 / 0.7490 | 0.51 / 0.38 | 0.70 | 0.044 / 0.009 / 0.032 / 0.163 | 5.2 |
-| fast, 1.1 V | 0.292 / 0.505 / 0.346 | 194.6 / 49.0 | 0.1497 / 0.4989 / 0.7483 | 0.39 / 0.37 | 0.34 | 0.184 / 0.019 / 0.223 / 0.224 | 19.7 |
-| slow_rc_low | 0.279 / 0.558 / 0.217 | 186.0 / 47.5 | 0.1490 / 0.4967 / 0.7451 | 0.82 / 0.77 | 0.68 | 0.042 / 0.007 / 0.024 / 0.121 | 4.4 |
-| fast_rc_high | 0.295 / 0.447 / 0.369 | 197.1 / 49.4 | 0.1499 / 0.4996 / 0.7494 | 0.27 / 0.27 | 0.34 | 0.186 / 0.024 / 0.278 / 0.252 | 12.1 |
-| typical_rc_low | 0.287 / 0.584 / 0.221 | 191.1 / 48.4 | 0.1497 / 0.4990 / 0.7485 | 0.46 / 0.38 | 0.41 | 0.050 / 0.013 / 0.038 / 0.193 | 4.8 |
-| typical_rc_high | 0.287 / 0.437 / 0.222 | 191.1 / 48.4 | 0.1498 / 0.4992 / 0.7489 | 0.46 / 0.39 | 0.42 | 0.050 / 0.010 / 0.033 / 0.180 | 4.8 |
+| slow, 1.1 V | 0.279 / 0.418 / 0.219 | 186.0 / 47.5 | 0.1493 / 0.4976 / 0.7463 | 0.76 / 0.87 | 0.66 | 0.043 / 0.005 / 0.019 / 0.107 | 4.4 |
+| slow, 1.3 V | 0.283 / 0.498 / 0.220 | 188.7 / 47.9 | 0.1498 / 0.4994 / 0.7490 | 0.47 / 0.43 | 0.66 | 0.044 / 0.009 / 0.028 / 0.163 | 5.2 |
+| fast, 1.1 V | 0.292 / 0.505 / 0.364 | 194.6 / 49.0 | 0.1497 / 0.4989 / 0.7483 | 0.36 / 0.43 | 0.34 | 0.184 / 0.019 / 0.221 / 0.224 | 19.7 |
+| slow_rc_low | 0.279 / 0.558 / 0.218 | 186.0 / 47.5 | 0.1490 / 0.4967 / 0.7451 | 0.75 / 0.84 | 0.64 | 0.042 / 0.007 / 0.020 / 0.121 | 4.4 |
+| fast_rc_high | 0.295 / 0.447 / 0.390 | 197.1 / 49.4 | 0.1499 / 0.4996 / 0.7494 | 0.25 / 0.30 | 0.33 | 0.186 / 0.024 / 0.275 / 0.252 | 12.1 |
+| typical_rc_low | 0.287 / 0.584 / 0.222 | 191.1 / 48.4 | 0.1497 / 0.4990 / 0.7485 | 0.43 / 0.42 | 0.38 | 0.050 / 0.013 / 0.034 / 0.193 | 4.8 |
+| typical_rc_high | 0.287 / 0.437 / 0.223 | 191.1 / 48.4 | 0.1498 / 0.4992 / 0.7489 | 0.44 / 0.43 | 0.41 | 0.050 / 0.010 / 0.030 / 0.179 | 4.8 |
 
 The divider draws up to 0.584 uA with low-resistance poly, over its 0.5 uA budget (divider current note). No row is judged there, and the power row holds at typical.
 
-## Not run
+## Listed misses
 
-The whole oscillator with the drawn conveyor has not been run at these crossings. On the three corners and fast_rc_high it misses the first-edge and supply rows at slow (extracted conveyor note), so the slow crossings are the first to run once that is mended.
+Two block targets miss at the crossings, and both stay in the pending list under crossings: the divider current with low-resistance poly (0.584 uA against a 0.5 uA budget) and the Z+ ratio shift at slow_rc_low (-0.285% against the 0.15% stretch row). No row of the specification misses at any crossing in this run.
