@@ -116,11 +116,14 @@ otherwise. A case that no run covers yet says so.
        whole macro and the loop bench at the crossings of the ranges.
      - serious
      - IBC kick cut from 32 to 28 um. The kick stays open loop and is 2 um from
-       the size at which this crossing fails again.
-     - wakeup row at the project corner fast_rc_high: first edge 9.64 us,
-       second period 0.038% (signoff sim, schematic); with the extracted
-       conveyor the row holds there but the first edge at slow is 22.05 us,
-       open (CI run, see the pending list)
+       the size at which this crossing fails again. With the conveyor drawn,
+       the N78 and X3 kicks went from 10 and 12 um to 14 um, because the
+       wiring shrank them and the first edge at slow read 22.05 us; one more
+       micrometre on either takes this crossing's second-period error to
+       0.37 to 0.60% (listed as open, startup_open_loop).
+     - wakeup row at the project corner fast_rc_high: first edge 8.19 us,
+       second period 0.048%, X peak 167%; first edge at slow 17.86 us
+       (signoff sim, extracted conveyor, commit 3c1be8d; crossings note)
    * - 12
      - ss, 0 C, 1.3 V: the conveyor loop gives 54.1 degrees at 2 and 20 pF,
        because its currents, and so its unity gain, rise with the supply. From
@@ -130,4 +133,5 @@ otherwise. A case that no run covers yet says so.
        1.3 V at every corner.
      - phase_margin_supply row (loop bench): 57.6 deg worst, at slow and 1.3 V
        (signoff sim, schematic); 58.5 deg with the extracted conveyor, and the
-       conveyor alone gives 57.7 deg extracted (CI run)
+       conveyor alone gives 57.7 deg extracted (CI run); 61.2 deg extracted
+       after the larger X3 kick cap (signoff sim, commit 3c1be8d)

@@ -12,7 +12,7 @@ The three corners of the specification leave most combinations of process, passi
 | typical_rc_low | tt | 1.2 V | 27 C | low |
 | typical_rc_high | tt | 1.2 V | 27 C | high |
 
-The tables below are from one `make crossings` run at commit 089fe2f with the N78 and X3 kick caps at 14 um (the change that follows it), which runs `signoff sim sweeps/crossings.toml BENCH --corner NAME [--at vdd=X] --samples 0` for each bench and crossing, for example `signoff sim sweeps/crossings.toml loop --corner slow --at vdd=1.3 --samples 0`. It took 8 min 51 s with six runs at a time. The conveyor is the drawn one, extracted (capacitance only), in every bench that holds it (ccii, loop, osc, wakeup); the other blocks are schematic, and there is no mismatch. The sign-off labels these figures "on the schematic" (pending item extracted_label).
+The tables below are from one `make crossings` run on the tree of commit 3c1be8d (N78 and X3 kick caps at 14 um), which runs `signoff sim sweeps/crossings.toml BENCH --corner NAME [--at vdd=X] --samples 0` for each bench and crossing, for example `signoff sim sweeps/crossings.toml loop --corner slow --at vdd=1.3 --samples 0`. It took 8 min 51 s with six runs at a time. The conveyor is the drawn one, extracted (capacitance only), in every bench that holds it (ccii, loop, osc, wakeup); the other blocks are schematic, and there is no mismatch. The sign-off labels these figures "on the schematic" (pending item extracted_label).
 
 ## Failures found and mended
 
