@@ -88,6 +88,9 @@ let const.vddcorner = v(mid) * 2
 setplot const
 
 * delay over C at the corner supply
+* Each crossing is timed against its tap's value before the ramp starts,
+* because the preamplifier kicks the tap by up to 30 mV as the ramp passes
+* and the loop sees that kick as delay.
 compose cvalues values 2 3 5 8 12 16 20
 while k < 7
   let cfarad = cvalues[k] * 1e-12
@@ -97,8 +100,10 @@ while k < 7
   let tfrom = tstop - 100e-9
   reset
   tran 2n $&tstop 0 2n
-  meas tran crosslo when v(senselo)=v(vl) fall=1
-  meas tran crosshi when v(sensehi)=v(vh) rise=1
+  meas tran vlbefore find v(vl) at=0.25u
+  meas tran vhbefore find v(vh) at=0.25u
+  meas tran crosslo when v(senselo)=$&vlbefore fall=1
+  meas tran crosshi when v(sensehi)=$&vhbefore rise=1
   meas tran outlo when v(lo)=v(mid) rise=1
   meas tran outhi when v(hi)=v(mid) rise=1
   meas tran ilo_idle avg i(vsupplylo) from=0.1u to=0.3u
@@ -239,8 +244,10 @@ while k < 2
   let tstop = 0.3e-6 + 0.25 * vnow / slopenow + 400e-9
   reset
   tran 2n $&tstop 0 2n
-  meas tran crosslo when v(senselo)=v(vl) fall=1
-  meas tran crosshi when v(sensehi)=v(vh) rise=1
+  meas tran vlbefore find v(vl) at=0.25u
+  meas tran vhbefore find v(vh) at=0.25u
+  meas tran crosslo when v(senselo)=$&vlbefore fall=1
+  meas tran crosshi when v(sensehi)=$&vhbefore rise=1
   meas tran outlo when v(lo)=v(mid) rise=1
   meas tran outhi when v(hi)=v(mid) rise=1
   let const.shiftlo[const.k] = (outlo - crosslo) * 1e9
