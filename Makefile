@@ -3,7 +3,7 @@ SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 
-.PHONY: sim test signoff crossings plots layout layout-plot clean
+.PHONY: sim test signoff crossings model-inl model-temperature model-mismatch plots layout layout-plot clean
 
 # Simulate the oscillator at 10 pF, typical corner, and print its period
 sim:
@@ -21,6 +21,19 @@ signoff: layout
 # Run the block benches at the crossings of the ranges, outside the sign-off
 crossings:
 	bash sweeps/crossings.sh
+
+# Run the period model over 2 to 20 pF in 1 pF steps at typical, from one model bench run
+model-inl: layout
+	signoff sim signoff/pitcap.toml model --corner typical --samples 0 --out build/model-typical | tee build/model-typical.log
+	$(PYTHON) model/sweep.py build/model-typical/spec/model/typical build/model-inl | tee build/model-inl.log
+
+# Run the model bench from 0 to 70 C at typical, each against the oscillator
+model-temperature: layout
+	signoff sim signoff/pitcap.toml model --corner typical --at temp=0,35,70 --samples 0 --out build/model-temperature | tee build/model-temperature.log
+
+# Run the model bench on 10 mismatch samples at typical, each against the oscillator
+model-mismatch: layout
+	signoff sim sweeps/model.toml model --corner typical --samples 10 --out build/model-mismatch | tee build/model-mismatch.log
 
 # Plot the period curves of the last whole sign-off run into doc/
 plots:

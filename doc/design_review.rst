@@ -99,9 +99,14 @@ otherwise. A case that no run covers yet says so.
        The comparator bench times its crossings against the kicked tap, so a
        model built from its delays would fall about 2.6% short.
      - serious
-     - None yet. The model must take its window from the loop, or the taps get
-       decoupling; both wait for the model.
-     - not covered yet; listed as open (tap_kickback)
+     - The comparator bench and the model's comparator deck time each crossing
+       against the tap's own value before the ramp starts, so the kick is
+       counted as delay, as the loop sees it. Over 2 to 20 pF at typical the
+       lower comparator's delay went from 73 to 79 ns to 98 to 102 ns, and
+       the upper one reads 76 to 86 ns (comparator bench).
+     - model row (model bench, block figures against the whole oscillator in
+       the same run): 1.29, 1.25, 0.39 and 1.65% at typical, slow, fast and
+       fast_rc_high (signoff sim, extracted conveyor, commit 4ebe479)
    * - 10
      - With the preamplifier the INL rose from 0.11 to 0.18% to 0.33 to 0.39% of
        span, over the 0.3% stretch row. The in-loop delay bow explains about

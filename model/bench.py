@@ -113,6 +113,9 @@ def model_at(folder, header, netlist, vdd, sensor, conveyor, sense, tag=""):
               "slopehi": partial["model_zp_vh_ua"] * 1e-6 / (sensor.c + cp)}
     comparator = simulate(folder, f"comparator{tag}", deck("model_comparator.sp", header, netlist, slopes))
     blocks = blocks_from(conveyor, comparator, sense, vdd)
+    td_lo, td_hi = pitcap.delays_from_trip(blocks.td_lo, blocks.td_hi, blocks.offset_lo, blocks.offset_hi,
+                                           slopes["slopelo"], slopes["slopehi"])
+    blocks = pitcap.replace(blocks, td_lo=td_lo, td_hi=td_hi)
 
     # conveyor currents as the switching sees them, along the swing that the DC figures predict
     _, first = pitcap.period(blocks, sensor)

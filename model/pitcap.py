@@ -65,6 +65,15 @@ def ideal(vdd, rx):
                   ix=0.15 * vdd / rx, offset_lo=0.0, offset_hi=0.0, td_lo=0.0, td_hi=0.0, cp=0.0)
 
 
+def delays_from_trip(td_lo_tap, td_hi_tap, offset_lo, offset_hi, slope_lo, slope_hi):
+    """Decision delays from each trip point, out of delays timed from the tap on ramps of the given slopes."""
+    if slope_lo <= 0 or slope_hi <= 0:
+        raise BadFigure(f"ramp slopes {slope_lo} and {slope_hi} V/s must be positive")
+
+    # a falling ramp reaches VL + offset before VL, a rising one reaches VH + offset after VH
+    return td_lo_tap + offset_lo / slope_lo, td_hi_tap - offset_hi / slope_hi
+
+
 def line(v, v1, i1, v2, i2):
     """Current at v on the straight line through (v1, i1) and (v2, i2)."""
     return i1 + (i2 - i1) * (v - v1) / (v2 - v1)

@@ -136,3 +136,20 @@ def test_deck_inlines_the_top_level_and_the_fixture():
     text = bench.deck("osc.sp", "HEADER", "NETLIST")
     assert ".subckt pitcap" in text and "xdut vdd 0 ib pd sense out pitcap" in text
     assert ".option reltol=1e-4" in text
+
+
+def test_delays_from_trip_points_undo_the_offsets():
+    slope = 0.1e6
+    assert pitcap.delays_from_trip(100e-9, 80e-9, 0.0, 0.0, slope, slope) == (100e-9, 80e-9)
+    low, high = pitcap.delays_from_trip(100e-9, 80e-9, 1e-3, 1e-3, slope, 2 * slope)
+    assert low == pytest.approx(110e-9, rel=1e-12) and high == pytest.approx(75e-9, rel=1e-12)
+    with pytest.raises(pitcap.BadFigure):
+        pitcap.delays_from_trip(100e-9, 80e-9, 0.0, 0.0, 0.0, slope)
+
+
+def test_offsets_leave_the_period_alone_once_the_delays_carry_them():
+    base = replace(pitcap.ideal(1.2, RX), td_lo=100e-9, td_hi=80e-9)
+    slope = base.zp_vl / C
+    td_lo, td_hi = pitcap.delays_from_trip(100e-9, 80e-9, 2e-3, -3e-3, slope, slope)
+    shifted = replace(base, offset_lo=2e-3, offset_hi=-3e-3, td_lo=td_lo, td_hi=td_hi)
+    assert model(shifted) == pytest.approx(model(base), rel=1e-9)
