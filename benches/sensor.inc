@@ -7,9 +7,13 @@ iib ibsupply ib 200n
 rib ibsupply ib 100meg
 
 xdut vdd 0 ib pd sense out pitcap
-rsensor sense sensor 1k
+
+* sensor source impedance
+.param rseries=1k rleakage=1g
+rsensor sense sensor {rseries}
 csensor sensor 0 {csense}
-rleak sensor 0 1g
+rleak sensor 0 {rleakage}
+
 cout out 0 1p
 rpd pddrive pd 1k
 
