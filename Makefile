@@ -3,7 +3,7 @@ SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 
-.PHONY: sim test signoff crossings plots layout layout-plot clean
+.PHONY: sim test signoff crossings plots table layout layout-plot clean
 
 # Simulate the oscillator at 10 pF, typical corner, and print its period
 sim:
@@ -22,9 +22,16 @@ signoff: layout
 crossings:
 	bash sweeps/crossings.sh
 
-# Plot the period curves of the last whole sign-off run into doc/
+# Redraw the datasheet plots and results table from a whole sign-off run
+# RUN names that run in every title, for example RUN="CI run of commit 1234567".
+SPEC ?= build/signoff/pitcap/spec
 plots:
-	$(PYTHON) doc/plot_period.py
+	$(if $(RUN),,$(error name the run that made $(SPEC) with RUN="..."))
+	$(PYTHON) doc/plot_datasheet.py $(SPEC) --run "$(RUN)"
+
+table:
+	$(if $(RUN),,$(error name the run that made $(SPEC) with RUN="..."))
+	$(PYTHON) doc/results_table.py $(SPEC) --run "$(RUN)"
 
 # Draw the conveyor in Magic into build/layout/ccii.gds
 layout:

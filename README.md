@@ -41,29 +41,9 @@ With PD high the divider is opened, every bias is off, SENSE is tied to the lowe
 
 ## Results
 
-The figures below come from `.ci/run` in a clean clone at commit 63b342f, which ended SIGNOFF OPEN for the whole oscillator and SIGNOFF PASS for the conveyor. Every row of the whole oscillator ran with the extracted conveyor and the other blocks as schematics. The sign-off labels these figures "on the schematic", which the pending list records as a fault of the tool. Typical is tt, 1.2 V, 27 C; slow is ss, 1.1 V, 0 C with high R and C; fast is ff, 1.3 V, 70 C with low R and C. fast_rc_high is the project's own corner, ff, 1.3 V, 70 C with high R and C, where the first cut failed to start cleanly.
-
-| Row of the specification | Limit | Typical | Slow | Fast | fast_rc_high | Status |
-|---|---|---|---|---|---|---|
-| Period at 10 pF | 4.5 to 7.5 us | 6.13 us | 6.88 us | 5.39 us | 7.24 us | met |
-| Gain, 2 to 20 pF | 0.54 to 0.66 us/pF (typical) | 0.625 us/pF |  |  |  | met, but taken from the false 2 pF point |
-| Period INL, endpoint fit | 1% of span | 10.78 % | 0.36 % | 0.32 % | 0.18 % | missed at typical (false cycle at 2 pF), open |
-| Period shift over 1.1 to 1.3 V at 10 pF | 1% | 0.65 % | 0.79 % | 0.53 % | 0.81 % | met |
-| Conveyor phase margin, worst of 2 and 20 pF | 55 deg | 62.1 deg | 60.7 deg | 66.1 deg | 62.1 deg | met |
-| Phase margin at 1.1 and 1.3 V (project row) | 55 deg | 61.2 deg | 58.5 deg | 66.1 deg | 62.1 deg | met |
-| First edge after release, 10 pF | 20 us | 16.25 us | 22.05 us | 10.86 us | 11.03 us | missed at slow, open |
-| Second period against settled, 10 pF | 1% | 0.190 % | 0.089 % | 0.043 % | 0.092 % | met |
-| Power-down current (fast, 1.3 V, 70 C) | 50 nA |  |  | 7.54 nA |  | met |
-| Power at 10 pF (typical) | 12 uW | 9.37 uW |  |  |  | met |
-| Model period against transistors | 2% | | | | | open, no model yet |
-| INL, stretch | 0.3% of span | 10.78 % | 0.36 % | 0.32 % | 0.18 % | missed, stretch |
-| Period jitter at 10 pF, stretch (estimate) | 100 ppm rms | 958 ppm | 964 ppm | 981 ppm | 888 ppm | missed, stretch |
-| Supply shift under mismatch (project row, 10 samples, typical) | 1% | 0.13 to 1.26% | | | | missed, open |
-| Untrimmed period spread at 10 pF | reported | 2.2% sigma/mean, 20 samples | | | | reported |
+The datasheet (`doc/datasheet.md`) holds every row of the sign-off at every corner, the period, supply and wake-up plots, the sensitivities to the sensor's series resistance, leakage and temperature, and the rows that are not met. Every open item, with its reason, stands in `signoff/pending`, which CI prints. Every row of the whole oscillator runs with the extracted conveyor and the other blocks as schematics. The sign-off labels these figures "on the schematic", which the pending list records as a fault of the tool.
 
 The project adds two rows of its own. The conveyor's phase margin is held at both ends of the supply range, because the first cut gave 54.1 degrees at ss, 0 C, 1.3 V. Random conveyor and comparator offsets do not scale with the supply, so the supply bench also runs under 10 fixed-seed mismatch samples at typical, and that row stays open.
-
-The jitter figure is an estimate from .noise of the two output currents alone, integrated over each ramp. It leaves out comparator and tap noise, so it is a lower bound. ngspice has no periodic noise analysis. The shot-noise floor of a 3 pC ramp is about 163 ppm, so the stretch row is out of reach in this architecture.
 
 ## Conveyor layout
 
@@ -82,10 +62,6 @@ The jitter figure is an estimate from .noise of the two output currents alone, i
 
 Magic extracts no well junction, so the p-well to deep n-well junctions of Y and XF and the deep n-well to substrate junction are kept as kit diodes in `cells/pitcap.spice`, beside the conveyor. The conveyor's own benches run without them.
 
-![Period and INL over sensor capacitance](doc/period.png)
-
-The plot is drawn by `doc/plot_period.py` from the inl bench logs of the same run, so its typical curve carries the false cycle at 2 pF. Every open item, with its reason, stands in `signoff/pending`, which CI prints.
-
 ## Using it
 
 You need ngspice 45, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with pytest, and the sign-off command `signoff`, a tool this project needs: it runs every bench at every corner and judges each row of the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
@@ -93,11 +69,11 @@ You need ngspice 45, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT
 | Command | What it does |
 |---|---|
 | `make sim` | simulates the whole oscillator at 10 pF at the typical corner and prints its period and power |
-| `make test` | runs the unit tests of the project's own measurements (INL, supply shift, jitter estimate) |
+| `make test` | runs the unit tests of the project's own measurements (INL, supply shift, jitter estimate) and of the datasheet scripts |
 | `make layout` | draws the conveyor into `build/layout/ccii.gds` |
 | `make crossings` | runs the block benches at the crossings of the ranges into `build/crossings/`, outside the sign-off |
 
-`make signoff` draws the conveyor and runs both configurations at every corner, as CI does. `make plots` redraws `doc/period.png` from the last whole run (it needs matplotlib), and `make layout-plot` redraws `doc/ccii_layout.png` with the klayout Python module. `.ci/run` installs what CI needs, runs `make test`, draws the conveyor, runs `signoff run` on `signoff/pitcap.toml` and `signoff/ccii.toml`, and prints `signoff/pending`.
+`make signoff` draws the conveyor and runs both configurations at every corner, as CI does. `make plots RUN="..."` redraws the datasheet's plots from the last whole run (it needs matplotlib), and `make table RUN="..."` rewrites its results table, where RUN names that run for the titles. `make layout-plot` redraws `doc/ccii_layout.png` with the klayout Python module. `.ci/run` installs what CI needs, runs `make test`, draws the conveyor, runs `signoff run` on `signoff/pitcap.toml` and `signoff/ccii.toml`, and prints `signoff/pending`.
 
 ## Files
 
@@ -106,10 +82,12 @@ You need ngspice 45, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT
 | `cells/` | one hand-written subcircuit a block, and `pitcap.spice`, which wires them |
 | `benches/` | plain ngspice decks, one a row or block, and `measure.py`, the INL, supply and jitter figures taken from their logs |
 | `signoff/` | the sign-off configurations, the locked limits of the specification and `pending`, the open items |
-| `tests/` | unit tests of `measure.py`, with their inputs in `tests/cases/`, and the planted faults that sign-off applies to a copy, in `tests/faults/` |
+| `tests/` | unit tests of `measure.py` and of the datasheet scripts, with their inputs in `tests/cases/`, and the planted faults that sign-off applies to a copy, in `tests/faults/` |
 | `doc/design_review.rst` | the cases found in review and what covers each |
 | `doc/notes/` | one note for each design failure met so far, with its cause and fix |
 | `layout/ccii.tcl` | the Magic script that draws the conveyor |
 | `sweeps/` | the crossings of the ranges, as extra corners and a script that runs the block benches there |
-| `doc/plot_period.py` | draws `doc/period.png` from the inl bench logs |
+| `doc/datasheet.md` | the datasheet |
+| `doc/plot_datasheet.py` | draws the datasheet's period, supply and wake-up plots from a sign-off run's logs |
+| `doc/results_table.py` | writes the datasheet's results table from a sign-off run's `values.csv` |
 | `doc/plot_layout.py` | draws `doc/ccii_layout.png` from the conveyor's GDS |
