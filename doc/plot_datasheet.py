@@ -153,7 +153,7 @@ def draw_period(curves, label, output):
     for axes in (left, right):
         axes.grid(alpha=0.3)
         axes.legend(fontsize=7)
-    figure.suptitle(f"Period over sensor capacitance, extracted conveyor, {label}", fontsize=9)
+    figure.suptitle(f"Period over sensor capacitance, conveyor extracted, other blocks schematic, {label}", fontsize=9)
     save(figure, output)
 
 
@@ -175,7 +175,7 @@ def draw_supply(curves, label, output):
     for axes in (left, right):
         axes.grid(alpha=0.3)
         axes.legend(fontsize=7)
-    figure.suptitle(f"Period over supply, extracted conveyor, {label}", fontsize=9)
+    figure.suptitle(f"Period over supply, conveyor extracted, other blocks schematic, {label}", fontsize=9)
     save(figure, output)
 
 
@@ -205,8 +205,8 @@ def draw_wakeup(columns, release, first_edge, corner, label, output):
         axes.axvline(1e6 * release + first_edge, color="black", linewidth=0.6, linestyle=":")
         axes.grid(alpha=0.3)
         axes.legend(fontsize=7, loc="upper right", ncol=4)
-    figure.suptitle(f"Wake-up at 10 pF, {corner}, first edge {first_edge:.2f} us after release, "
-                    f"extracted conveyor, {label}", fontsize=9)
+    figure.suptitle(f"Wake-up at 10 pF, {corner}, first edge {first_edge:.2f} us after release\n"
+                    f"conveyor extracted, other blocks schematic, {label}", fontsize=9)
     save(figure, output)
 
 

@@ -49,7 +49,7 @@ The project adds two rows of its own. The conveyor's phase margin is held at bot
 
 ![Conveyor layout](doc/ccii_layout.png)
 
-`layout/ccii.tcl` draws the conveyor from the kit's Magic device generators, in hand-placed rows with hand-written wiring. It is 97,213 um2, and its extraction adds 3,240 fF of wiring capacitance (figures ccii.area_um2 and ccii.wiring_fF of the conveyor's sign-off in the same CI run). Its sign-off finds no DRC error in KLayout or Magic, matches it by LVS, and holds the phase-margin row on the extracted netlist at every corner (57.7 degrees worst, at slow with 20 pF).
+`layout/ccii.tcl` draws the conveyor from the kit's Magic device generators, in hand-placed rows with hand-written wiring. It is 97,213 um2, and its extraction adds 3,240 fF of wiring capacitance (figures ccii.area_um2 and ccii.wiring_fF of the conveyor's sign-off in the CI run of commit 63b342f, in a clean clone). Its sign-off finds no DRC error in KLayout or Magic, matches it by LVS, and holds the phase-margin row on the extracted netlist at every corner (57.7 degrees worst, at slow with 20 pF).
 
 | Structure | As drawn |
 |---|---|

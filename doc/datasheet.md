@@ -121,7 +121,7 @@ When PD falls, the bias and the conveyor settle, and Z+ charges SENSE from 0 V. 
 
 The plot shows PD, OUT, SENSE, X and the two taps after release at 5 us, at the typical corner, from the wakeup testbench of the run named in its title. X settles at 0.15 VDD before SENSE reaches the upper tap.
 
-The conveyor's start-up kicks are still sized open loop (pending item startup_open_loop). They leave 2.1 us of margin on the first edge at slow, and 0.9 us at the crossing with low-resistance poly at slow (slow_rc_low, which is not a corner of the sign-off). The first edge also grows with the sensor capacitance. The charge from 0 V to the upper tap takes 5 RX C, about 0.83 us/pF at typical, so at 20 pF the first edge should come about 8 us later than at 10 pF. The wakeup row is judged at 10 pF only, and no other capacitance was simulated.
+The conveyor's start-up kicks are still sized open loop (pending item startup_open_loop). They leave 2.1 us of margin on the first edge at slow, and 0.9 us at the crossing with low-resistance poly at slow (slow_rc_low, which is not a corner of the sign-off), in the crossings run at commit 3c1be8d. The first edge also grows with the sensor capacitance. The charge from 0 V to the upper tap takes 5 RX C, about 0.83 us/pF at typical, so at 20 pF the first edge should come about 8 us later than at 10 pF. The wakeup row is judged at 10 pF only, and no other capacitance was simulated.
 
 No testbench enters power-down while the oscillator runs. By the hand calculation of the design review, entry from the upper tap at 20 pF discharges SENSE through the lower part of the divider in about 24 us. This was not simulated.
 
@@ -129,7 +129,7 @@ No testbench enters power-down while the oscillator runs. By the hand calculatio
 
 ### Sensor series resistance
 
-The sensor's series resistance shortens the period. At each switch of the current, SENSE steps by 2 I Rs while the capacitor does not, so each ramp ends early by 2 Rs C and the period falls by about 4 Rs C. This is linear in C, so it lowers the gain by about 4 ns/pF for each kohm and leaves the INL alone up to about 10 kohm. At typical the gain row's lower limit of 0.54 us/pF is reached at about 4.6 kohm. You should keep the series resistance low and constant, because a change in it reads as a change in capacitance.
+The sensor's series resistance shortens the period. At each switch of the current, SENSE steps by 2 I Rs while the capacitor does not, so each ramp ends early by 2 Rs C and the period falls by about 4 Rs C. This is linear in C, so it lowers the gain by about 4 ns/pF for each kohm and leaves the INL alone up to about 10 kohm. At typical the gain row's lower limit of 0.54 us/pF is reached at about 4.6 kohm, by interpolation between the runs. You should keep the series resistance low and constant, because a change in it reads as a change in capacitance.
 
 | Series resistance | Period at 10 pF | Change | Gain, 2 to 20 pF | INL |
 |---|---|---|---|---|
