@@ -150,13 +150,13 @@ Leakage across the sensor slows the charge and speeds the discharge by about the
 
 ### Temperature
 
-At typical the period rises by 3.5% from 0 to 70 C, about 500 ppm/K. Almost all of it is a change of gain, since the period moves by 4.1% at 2 pF and by 3.6% at 20 pF. The corners do not show this, because each fixes its own temperature. You must calibrate the gain over temperature on the sensor chip. Note that the gain at 0 C is 0.548 us/pF, close to the gain row's lower limit, which is judged at 27 C only.
+At typical the period rises by 3.5% from 0 to 70 C, about 500 ppm/K. Almost all of it is a change of gain, since the period moves by 4.1% at 2 pF and by 3.6% at 20 pF. The corners do not show this, because each fixes its own temperature. You must calibrate the gain over temperature on the sensor chip. The supply shift at typical stays between 0.61 and 0.71% over the range. Note that the gain at 0 C is 0.548 us/pF, close to the gain row's lower limit, which is judged at 27 C only.
 
-| Temperature | Period at 10 pF | Gain, 2 to 20 pF | INL | Power at 10 pF |
-|---|---|---|---|---|
-| 0 C | 6.067 us | 0.548 us/pF | 0.33% of span | 9.40 uW |
-| 27 C | 6.140 us | 0.554 us/pF | 0.32% of span | 9.40 uW |
-| 70 C | 6.283 us | 0.567 us/pF | 0.28% of span | 9.42 uW |
+| Temperature | Period at 10 pF | Gain, 2 to 20 pF | INL | Supply shift at 10 pF | Power at 10 pF |
+|---|---|---|---|---|---|
+| 0 C | 6.067 us | 0.548 us/pF | 0.33% of span | 0.71% | 9.40 uW |
+| 27 C | 6.140 us | 0.554 us/pF | 0.32% of span | 0.66% | 9.40 uW |
+| 70 C | 6.283 us | 0.567 us/pF | 0.28% of span | 0.61% | 9.42 uW |
 
 ### Runs
 
@@ -170,6 +170,7 @@ Every figure of this section comes from `signoff sim` at the typical corner on t
 | leakage, gain and INL | `signoff sim signoff/pitcap.toml inl --corner typical --samples 0 -j 1 --at rleakage=100meg,10meg` |
 | temperature, period and power | `signoff sim signoff/pitcap.toml osc --corner typical --samples 0 --at temp=0,27,70` |
 | temperature, gain and INL | `signoff sim signoff/pitcap.toml inl --corner typical --samples 0 -j 1 --at temp=0,70` |
+| temperature, supply shift | `signoff sim signoff/pitcap.toml supply --corner typical --samples 0 -j 2 --at temp=0,70` |
 
 ## Period model
 
