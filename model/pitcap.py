@@ -134,6 +134,8 @@ def switched_ratio(blocks, charge, ramp, bottom, top, side):
     """Average current of a switched ramp over the DC current along the same swing."""
     if ramp <= 0 or not bottom < top:
         raise BadFigure(f"a switched ramp of {ramp} s from {bottom} to {top} V is not a ramp")
+    if side not in ("up", "down"):
+        raise BadFigure(f"a switched ramp goes up or down, not {side!r}")
     if side == "up":
         dc = (line(bottom, blocks.vl, blocks.zp_vl, blocks.vh, blocks.zp_vh) + line(top, blocks.vl, blocks.zp_vl, blocks.vh, blocks.zp_vh)) / 2
     else:

@@ -54,6 +54,8 @@ def test_switched_ratio_of_a_plain_ramp_is_one():
     charge = base.zp_vl * 3e-6
     assert pitcap.switched_ratio(base, charge, 3e-6, 0.6, 0.9, "up") == pytest.approx(1, rel=1e-12)
     assert pitcap.switched_ratio(base, -charge / 2, 3e-6, 0.6, 0.9, "down") == pytest.approx(0.5, rel=1e-12)
+    with pytest.raises(pitcap.BadFigure):
+        pitcap.switched_ratio(base, charge, 3e-6, 0.6, 0.9, "sideways")
 
 
 # signs
