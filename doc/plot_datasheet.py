@@ -2,7 +2,6 @@
 """Datasheet plots from sign-off logs."""
 
 import argparse
-import csv
 import math
 import sys
 from pathlib import Path
@@ -11,32 +10,19 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
+import results_table  # noqa: E402
 
 WAVEFORMS = ("time", "v(pd)", "v(out)", "v(sense)", "v(xdut.x)", "v(xdut.vl)", "v(xdut.vh)")
 
 
-class BadRun(ValueError):
-    """A sign-off folder that lacks a file or figure, or holds one that does not add up."""
+BadRun = results_table.BadRun
 
 
 def judged_values(folder):
     """{row: {where: value}} from the values.csv of a sign-off folder."""
-    path = folder / "values.csv"
-    if not path.is_file():
-        raise BadRun(f"{path} is missing")
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise BadRun(f"{path} has no row, where and value columns")
-        values = {}
-        for number, line in enumerate(reader, 2):
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise BadRun(f"{path} line {number}: value {line['value']!r} is not a number") from None
-            if not math.isfinite(value):
-                raise BadRun(f"{path} line {number}: value {value} is not finite")
-            values.setdefault(line["row"], {})[line["where"]] = value
+    values = {}
+    for row, where, value in results_table.judged_values(folder / "values.csv"):
+        values.setdefault(row, {})[where] = value
     return values
 
 
