@@ -43,6 +43,8 @@ With PD high the divider is opened, every bias is off, SENSE is tied to the lowe
 
 The datasheet (`doc/datasheet.md`) holds every row of the sign-off at every corner, the period, supply and wake-up plots, the sensitivities to the sensor's series resistance, leakage and temperature, and the rows that are not met. Every open item, with its reason, stands in `signoff/pending`, which CI prints. Every row of the whole oscillator runs with the extracted conveyor and the other blocks as schematics. The sign-off labels these figures "on the schematic", which the pending list records as a fault of the tool.
 
+The period model (`model/pitcap.py`) builds the period from block simulations that its bench `model` runs at each corner, and compares it with the whole oscillator at 10 pF in the same run. It falls 0.4 to 1.7% short of the transistors, within the 2% of its row (model bench, drawn conveyor extracted). The model's note in `doc/notes/` gives its equation, its error terms, and its sweeps over 2 to 20 pF, temperature and mismatch.
+
 The project adds two rows of its own. The conveyor's phase margin is held at both ends of the supply range, because the first cut gave 54.1 degrees at ss, 0 C, 1.3 V. Random conveyor and comparator offsets do not scale with the supply, so the supply bench also runs under 10 fixed-seed mismatch samples at typical, and that row stays open.
 
 ## Conveyor layout
@@ -69,9 +71,12 @@ You need ngspice 45, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT
 | Command | What it does |
 |---|---|
 | `make sim` | simulates the whole oscillator at 10 pF at the typical corner and prints its period and power |
-| `make test` | runs the unit tests of the project's own measurements (INL, supply shift, jitter estimate) and of the datasheet scripts |
+| `make test` | runs the unit tests of the project's own measurements (INL, supply shift, jitter estimate), of the period model and of the datasheet scripts |
 | `make layout` | draws the conveyor into `build/layout/ccii.gds` |
 | `make crossings` | runs the block benches at the crossings of the ranges into `build/crossings/`, outside the sign-off |
+| `make model-inl` | runs the period model over 2 to 20 pF in 1 pF steps at typical |
+| `make model-temperature` | runs the model bench at 0, 35 and 70 C at typical |
+| `make model-mismatch` | runs the model bench on 10 mismatch samples at typical |
 
 `make signoff` draws the conveyor and runs both configurations at every corner, as CI does. `make plots RUN="..."` redraws the datasheet's plots from the last whole run (it needs matplotlib), and `make table RUN="..."` rewrites its results table, where RUN names that run for the titles. `make layout-plot` redraws `doc/ccii_layout.png` with the klayout Python module. `.ci/run` installs what CI needs, runs `make test`, draws the conveyor, runs `signoff run` on `signoff/pitcap.toml` and `signoff/ccii.toml`, and prints `signoff/pending`.
 
@@ -82,11 +87,12 @@ You need ngspice 45, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT
 | `cells/` | one hand-written subcircuit a block, and `pitcap.spice`, which wires them |
 | `benches/` | plain ngspice decks, one a row or block, and `measure.py`, the INL, supply and jitter figures taken from their logs |
 | `signoff/` | the sign-off configurations, the locked limits of the specification and `pending`, the open items |
-| `tests/` | unit tests of `measure.py` and of the datasheet scripts, with their inputs in `tests/cases/`, and the planted faults that sign-off applies to a copy, in `tests/faults/` |
+| `tests/` | unit tests of `measure.py`, of the model and of the datasheet scripts, with their inputs in `tests/cases/`, and the planted faults that sign-off applies to a copy, in `tests/faults/` |
 | `doc/design_review.rst` | the cases found in review and what covers each |
 | `doc/notes/` | one note for each design failure met so far, with its cause and fix |
 | `layout/ccii.tcl` | the Magic script that draws the conveyor |
-| `sweeps/` | the crossings of the ranges, as extra corners and a script that runs the block benches there |
+| `sweeps/` | the crossings of the ranges, as extra corners and a script that runs the block benches there, and the model's mismatch configuration |
+| `model/` | the period model, its bench and its sweep over the sensor range |
 | `doc/datasheet.md` | the datasheet |
 | `doc/plot_datasheet.py` | draws the datasheet's period, supply and wake-up plots from a sign-off run's logs |
 | `doc/results_table.py` | writes the datasheet's results table from a sign-off run's `values.csv` |

@@ -174,7 +174,22 @@ Every figure of this section comes from `signoff sim` at the typical corner on t
 
 ## Period model
 
-> **To be filled in.** The Python period model, its prediction of the period at 10 pF at each corner and its distance from the transistors (model row, at most 2%) go here once the model and its testbench are in the tree.
+`model/pitcap.py` predicts the settled period from block figures, so that you can see where the period comes from and how it moves with a block. Each ramp moves C + Cp across the window between the comparators' trip points at the current that the conveyor delivers through its switch, and each comparator's delay stretches both ramps around its decision:
+
+    T = (C + Cp) ΔV / I+ + (C + Cp) ΔV / I- + tdH (1 + I+/I-) + tdL (1 + I-/I+)
+
+The currents follow Y, the conveyor's offset, RX and its Z ratios, vary over the window with the outputs' finite resistance, and carry the conveyor's response to the switching of its outputs. The window is narrowed on the capacitor by the drop of both currents across the sensor's series resistance. Every figure is taken from block simulations at the same corner, with the conveyor extracted, by the model testbench, which also simulates the whole oscillator at 10 pF.
+
+| Corner | Model | Transistors | Model error |
+|---|---|---|---|
+| typical | 6.061 us | 6.140 us | 1.29% |
+| slow | 6.763 us | 6.849 us | 1.25% |
+| fast | 5.379 us | 5.400 us | 0.39% |
+| fast_rc_high | 7.151 us | 7.271 us | 1.65% |
+
+These are from `signoff sim signoff/pitcap.toml model --corner NAME --samples 0` at commit 4ebe479. The model row (at most 2%) is met at every corner. The model falls short everywhere, because it leaves out the wire estimates on ZP and ZN, the charge that each comparator's input takes at its decision, and the latch delay.
+
+At typical the untrimmed period is 9.4% above the ideal (10/3) RX C of 5.540 us. The decision delays give 6.6%, the fixed capacitance on SENSE (0.20 pF) 2.0%, the conveyor's response to switching 1.3% and the Z ratios 0.14%, while the 1 kohm series resistance takes off 0.7%. The model over 2 to 20 pF in 1 pF steps gives 0.20% of span INL at typical, and from 0 to 70 C it follows the transistors within 0.06%. Its jitter estimate from the output currents' .noise is 995 ppm rms. The model's note in the design notes gives these runs and their make targets.
 
 ## Unmet rows
 
@@ -182,7 +197,6 @@ The rows below are not met on the current tree. Each stands in `signoff/pending`
 
 | Row | Kind | Limit | Best figure | Run |
 |---|---|---|---|---|
-| model | binding | 2% at every corner | not measured, because the model and its testbench are not written yet | none |
 | supply_mismatch | project row | 1% in every sample | 0.22 to 1.32% over 10 samples at typical, 2 of them over 1% | `signoff sim signoff/pitcap.toml supply --corner typical --samples 10 -j 2` at commit c8e0acf |
 | inl_fine | stretch | 0.3% of span | 0.17 to 0.32% of span, missed at typical and slow | the current-tree table above |
 | jitter | stretch | 100 ppm rms | 871 to 953 ppm rms, an estimate | `signoff sim signoff/pitcap.toml jitter --samples 0 -j 2` at commit c8e0acf |
