@@ -36,7 +36,7 @@ The fix is the switching deck. It drives SENSE through 1 kohm along a triangle b
 | fast | 5.379 us | 5.400 us | 0.39% |
 | fast_rc_high | 7.151 us | 7.271 us | 1.65% |
 
-The model row of the specification (2%) is met at every corner. The model still falls short everywhere. It leaves out the top-level wire estimates on ZP and ZN, the charge that each comparator's input takes from SENSE at its decision, and the latch and switch-driver delays.
+The model row of the specification (2%) is met at every corner. The CI run of commit ab9ce61, in a clean clone, gave 1.34, 1.22, 0.41 and 1.67% at the same corners, after the change that takes each comparator offset out of its delay. The model still falls short everywhere. It leaves out the top-level wire estimates on ZP and ZN, the charge that each comparator's input takes from SENSE at its decision, and the latch and switch-driver delays.
 
 Untrimmed error terms at typical, each alone on ideal blocks, in % of the ideal 5.540 us:
 
