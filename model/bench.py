@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -104,7 +105,7 @@ def block_runs(folder, header, netlist):
 
 
 def model_at(folder, header, netlist, vdd, sensor, conveyor, sense, tag=""):
-    """Block figures and the model period for one sensor, with its own comparator and switching runs."""
+    """Block figures for one sensor, with its own comparator and switching runs."""
     partial = figures(conveyor, ["model_zp_vh_ua", "model_zn_vl_ua"])
     cp = figures(sense, ["model_cp_pf"])["model_cp_pf"] * 1e-12
 
@@ -115,7 +116,7 @@ def model_at(folder, header, netlist, vdd, sensor, conveyor, sense, tag=""):
     blocks = blocks_from(conveyor, comparator, sense, vdd)
     td_lo, td_hi = pitcap.delays_from_trip(blocks.td_lo, blocks.td_hi, blocks.offset_lo, blocks.offset_hi,
                                            slopes["slopelo"], slopes["slopehi"])
-    blocks = pitcap.replace(blocks, td_lo=td_lo, td_hi=td_hi)
+    blocks = replace(blocks, td_lo=td_lo, td_hi=td_hi)
 
     # conveyor currents as the switching sees them, along the swing that the DC figures predict
     _, first = pitcap.period(blocks, sensor)
@@ -124,7 +125,7 @@ def model_at(folder, header, netlist, vdd, sensor, conveyor, sense, tag=""):
              "rampdown": first["c_f"] * (top - bottom) / first["discharging_a"], "bottom": bottom, "top": top}
     switching = simulate(folder, f"switching{tag}", deck("model_switching.sp", header, netlist, ramps))
     charges = figures(switching, ["model_charge_up_c", "model_charge_down_c"])
-    blocks = pitcap.replace(
+    blocks = replace(
         blocks,
         switched_up=pitcap.switched_ratio(blocks, charges["model_charge_up_c"], ramps["rampup"], bottom, top, "up"),
         switched_down=pitcap.switched_ratio(blocks, charges["model_charge_down_c"], ramps["rampdown"], bottom, top, "down"))

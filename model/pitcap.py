@@ -136,10 +136,8 @@ def switched_ratio(blocks, charge, ramp, bottom, top, side):
         raise BadFigure(f"a switched ramp of {ramp} s from {bottom} to {top} V is not a ramp")
     if side not in ("up", "down"):
         raise BadFigure(f"a switched ramp goes up or down, not {side!r}")
-    if side == "up":
-        dc = (line(bottom, blocks.vl, blocks.zp_vl, blocks.vh, blocks.zp_vh) + line(top, blocks.vl, blocks.zp_vl, blocks.vh, blocks.zp_vh)) / 2
-    else:
-        dc = (line(bottom, blocks.vl, blocks.zn_vl, blocks.vh, blocks.zn_vh) + line(top, blocks.vl, blocks.zn_vl, blocks.vh, blocks.zn_vh)) / 2
+    at_vl, at_vh = (blocks.zp_vl, blocks.zp_vh) if side == "up" else (blocks.zn_vl, blocks.zn_vh)
+    dc = (line(bottom, blocks.vl, at_vl, blocks.vh, at_vh) + line(top, blocks.vl, at_vl, blocks.vh, at_vh)) / 2
     return abs(charge) / ramp / dc
 
 
