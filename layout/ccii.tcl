@@ -69,12 +69,12 @@ set devices {
     XCKX3  cap      14   14   {X3 KICKB}
 }
 
-# rows from bottom to top, a "|" closes a deep n-well group
+# rows from bottom to top, a "|" closes a deep n-well group and a "/" starts a new p-well island in it
 # A device named more than once is split into that many parallel units (a cap into a square array),
 # or a resistor into that many pieces in series.
 set rows {
     {XM7 XM8 XM7C XM8C XM12 XM19S XM18 XM23 XM26 XM27 XM30 XM28 XM29 XM19 XS1 XS5 XS6 XS7}
-    {dnw XDMR1 XMR XM1 XM1 XMR XDM11 | dnw XDM21 XM2 XM2 XDM22 |}
+    {dnw XDMR1 XMR XM1 / XDM21 XM2 XM2 XDM22 / XM1 XMR XDM11 |}
     {XM3 XM4 XM3 XM4 XM9 XM9C XM10 XM10C XM11}
     {XM15 XM14 XM21 XM24 XM24 XM21 XM14 XM16 XM25 XM25 XM16 XS2 XS3 XS4}
     {XRDL XRS3 XRS4 XRS3 XRS4 XR1 XR2 XR1 XR2 XRS7 XRS8 XRS7 XRS8 XRS9 XRS10 XRS9 XRS10 XRDR XRS11 XRC XRB}
@@ -92,6 +92,10 @@ set trunkPitch 1.2
 set deviceGap 3.0
 set rowMargin 3.0
 set wellMargin 3.5
+set stripWidth 1.43
+
+# islands keep the group's spacing between devices and n-well
+set islandGap [expr {$wellMargin - 1.03}]
 
 units internal
 snap internal
@@ -186,7 +190,7 @@ foreach row $rows {
     foreach item $row {
         if {$item eq "dnw"} {
             lappend nets VDD
-        } elseif {$item ne "|"} {
+        } elseif {$item ni {| /}} {
             foreach net [dict get $netsOf $item] { lappend nets $net }
             if {[dict get $kindOf $item] eq "res"} {
                 for {set piece 1} {$piece < [dict get $units $item]} {incr piece} { lappend nets ${item}_$piece }
@@ -201,6 +205,7 @@ set y 0.0
 set trackY {}
 set rowIndex 0
 set wellBoxes {}
+set strips {}
 foreach row $rows {
     set nets [lindex $rowNets $rowIndex]
     set track 0
@@ -219,6 +224,14 @@ foreach row $rows {
         if {$item eq "dnw"} {
             set x [expr {$x + $wellMargin + 1.5}]
             set groupLeft [expr {$x - $wellMargin}]
+            continue
+        }
+
+        # end a p-well island at an n-well strip
+        if {$item eq "/"} {
+            set stripLeft [expr {$x - $deviceGap + $islandGap}]
+            lappend strips [list $stripLeft [expr {$stripLeft + $stripWidth}] $rowIndex]
+            set x [expr {$stripLeft + $stripWidth + $islandGap}]
             continue
         }
 
@@ -328,13 +341,19 @@ foreach row $rows {
 }
 set rowCount $rowIndex
 
-# deep n-wells, each with its nwell ring tied to VDD on the bottom side
+# deep n-wells, each with its nwell ring tied to VDD on the bottom side and its island strips
 foreach well $wellBoxes {
     lassign $well left bottom right index
     set top [expr {$rowTop($index) + $wellMargin}]
     set bottom [expr {$bottom - $wellMargin}]
     box values [iu $left] [iu $bottom] [iu $right] [iu $top]
     sky130::deep_nwell_draw
+    foreach strip $strips {
+        lassign $strip stripLeft stripRight stripRow
+        if {$stripRow == $index && $stripLeft > $left && $stripRight < $right} {
+            paintBox nwell $stripLeft $bottom $stripRight $top
+        }
+    }
     set tapY [expr {$bottom - 0.03}]
     paintBox mcon [expr {$left + 0.5}] [expr {$tapY - 0.085}] [expr {$left + 4.0}] [expr {$tapY + 0.085}]
     paintBox metal1 [expr {$left + 0.4}] [expr {$tapY - 0.145}] [expr {$left + 4.1}] [expr {$tapY + 0.145}]
