@@ -51,18 +51,18 @@ The project adds two rows of its own. The conveyor's phase margin is held at bot
 
 ![Conveyor layout](doc/ccii_layout.png)
 
-`layout/ccii.tcl` draws the conveyor from the kit's Magic device generators, in hand-placed rows with hand-written wiring. It is 97,213 um2, and its extraction adds 3,240 fF of wiring capacitance (figures ccii.area_um2 and ccii.wiring_fF of the conveyor's sign-off in the CI run of commit 63b342f, in a clean clone). Its sign-off finds no DRC error in KLayout or Magic, matches it by LVS, and holds the phase-margin row on the extracted netlist at every corner (57.7 degrees worst, at slow with 20 pF).
+`layout/ccii.tcl` draws the conveyor from the kit's Magic device generators, in hand-placed rows with hand-written wiring. It is 94,390 um2, and its extraction adds 3,228 fF of wiring capacitance (figures ccii.area_um2 and ccii.wiring_fF of `signoff run signoff/ccii.toml` on branch layout, commit 2d11e67). That run finds no DRC error in KLayout or Magic, matches the layout by LVS, and holds the phase-margin row on the extracted netlist at every corner (63.7 degrees worst, at slow with 20 pF).
 
 | Structure | As drawn |
 |---|---|
-| MR and M1 | common-centroid fingers with dummies at both ends, in one p-well inside deep n-well |
-| M2 | two fingers between its dummies, in its own p-well and deep n-well, so not in one centroid with M1 and MR |
+| MR, M1 and M2 | one row of fingers in the order MR M1 M2 M2 M1 MR about one centre, with dummies XDMR1 and XDM11 at its ends and XDM21 and XDM22 beside M2 |
+| wells of MR, M1 and M2 | three p-well islands inside one deep n-well on VDD, parted by n-well strips, the outer two on Y (MR and M1) and the middle one on XF (M2) |
 | M14, M21, M24 and cascodes M16, M25 | common-centroid fingers |
 | M3 and M4 | interdigitated, each finger in its own n-well |
 | RS3 and RS4, R1 and R2, RS7 and RS8, RS9 and RS10 | halves interleaved, with a dummy resistor at each end of the group |
 | guard rings | one for each device, from the generator |
 
-Magic extracts no well junction, so the p-well to deep n-well junctions of Y and XF and the deep n-well to substrate junction are kept as kit diodes in `cells/pitcap.spice`, beside the conveyor. The conveyor's own benches run without them.
+Magic extracts no well junction, so the p-well to deep n-well junctions of Y and XF and the deep n-well to substrate junction are kept as kit diodes in `cells/pitcap.spice`, beside the conveyor, with the areas and perimeters of the drawn wells. The conveyor's own benches run without them.
 
 ## Using it
 

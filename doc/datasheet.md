@@ -45,6 +45,23 @@ The supply current and power do not include the bias current. The sign-off judge
 
 In every simulation here the conveyor is its extracted layout (capacitance only) and the other blocks are schematics with estimated wire loads. The sign-off labels all of these figures "on the schematic", which is a known fault of the tool (pending item extracted_label).
 
+### Conveyor layout
+
+![Conveyor layout](ccii_layout.png)
+
+The conveyor is drawn in Magic from the kit's device generators, in hand-placed rows. The input pair sits in the second row from the bottom, and its deep n-well shows as the framed group there. The table gives how its matched devices are placed.
+
+| Structure | As drawn |
+|---|---|
+| MR, M1 and M2 | one row of fingers in the order MR M1 M2 M2 M1 MR about one centre, with dummies XDMR1 and XDM11 at its ends and XDM21 and XDM22 beside M2 |
+| wells of MR, M1 and M2 | three p-well islands inside one deep n-well on VDD, parted by n-well strips, the outer two on Y (MR and M1) and the middle one on XF (M2) |
+| M14, M21, M24 and cascodes M16, M25 | common-centroid fingers |
+| M3 and M4 | interdigitated, each finger in its own n-well |
+| RS3 and RS4, R1 and R2, RS7 and RS8, RS9 and RS10 | halves interleaved, with a dummy resistor at each end of the group |
+| guard rings | one for each device, from the generator |
+
+The p-well to deep n-well junctions of Y and XF and the deep n-well to substrate junction are not extracted by Magic, so they are kit diodes in `cells/pitcap.spice` with the areas and perimeters of the drawn wells.
+
 ## Results
 
 The table below holds every row of the sign-off at every corner. It comes from `values.csv` and the status column of `signoff run signoff/pitcap.toml` in the CI run of commit ab9ce61, in a clean clone with `.ci/run`, and is written by `doc/results_table.py` (`make table`). A row with a condition has a line for each condition, and a range gives the least and greatest of the mismatch samples, with their number in parentheses.
