@@ -55,7 +55,7 @@ XI2P OUT MID VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=
 XLODRV VDD LOSRC LO compout
 XHIDRV VDD HISRC HI compout
 RPD PDSRC PD 1k
-XCTL VDD 0 PD LO HI CHG CHGB CLAMP PDB OUT control
+XCTL VDD 0 PD PDB LO HI CHG CHGB CLAMP PDB OUT control
 XSTEER VDD 0 ZP ZN SENSE VL CHG CHGB CLAMP steer
 VSENSE SENSE 0 {0.625*supply}
 VVL VL 0 {0.5*supply}
@@ -92,14 +92,16 @@ VLOSRC losrc 0 PWL(0 0
 XLODRV vdddrv losrc lo compout
 
 * place the blocks under test
-XBIAS vddbias 0 ib pd pdb ibc vbn bias
+XBIAS vddbias 0 ib pd pdb ibc ibs vbn bias
 XDIV vdddiv 0 pdb y vl vh divider
-XCTL vddctl 0 pd lo hi chg chgb clamp pdb out control
+XCTL vddctl 0 pd pdb lo hi chg chgb clamp pdb out control
 XSTEER vddsteer 0 zp zn sense vl chg chgb clamp steer
 
-* stand in for the conveyor, MR diode on IBC and Z outputs off in power-down
+* stand in for the conveyor, MR diode on IBC, its start-up sense on IBS, Z outputs off in power-down
+* The control block takes its own PDB as READY, so the wake timer is left out here.
 VIBC ibc ibcload 0
 XMR ibcload ibcload 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRS ibs ibcload 0 0 sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
 IZP vdd zp PWL(0 0 {trun} 0 {trun+tedge} {iz} {tpd} {iz} {tpd+tedge} 0)
 IZN zn 0 PWL(0 0 {trun} 0 {trun+tedge} {iz} {tpd} {iz} {tpd+tedge} 0)
 

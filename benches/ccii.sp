@@ -19,12 +19,12 @@ rpd pddrive pd 1k
 rpdb pdbdrive pdb 1k
 
 * bias and divider
-xbias vdd 0 ib pd pdb ibc vbn bias
+xbias vdd 0 ib pd pdb ibc ibs vbn bias
 xdivider vdd 0 pdb ytap vl vh divider
 
 * conveyor with RX on X, XF tied to X through a probe
 vy ytap y 0
-xdut vddc 0 ibc y x xf zp zn pd pdb ccii
+xdut vddc 0 ibc ibs y x xf zp zn pd pdb ccii
 vxf x xf 0
 vrx x xr 0
 xrx xr 0 rx

@@ -28,7 +28,7 @@ rpd pddrive pd 1k
 rpdb pdbdrive pdb 1k
 
 * bias and divider
-xbias vdd 0 ib pd pdb ibc vbn bias
+xbias vdd 0 ib pd pdb ibc ibs vbn bias
 xdivider vdd 0 pdb ytap vl vh divider
 
 * conveyor bias output, sunk on the shared supply

@@ -14,9 +14,9 @@ rib ibsupply ib 100meg
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 
-xbias vdd 0 ib pd pdb ibc vbn bias
+xbias vdd 0 ib pd pdb ibc ibs vbn bias
 xdivider vdd 0 pdb y vl vh divider
-xccii vdd 0 ibc y x x zp zn pd pdb ccii
+xccii vdd 0 ibc ibs y x x zp zn pd pdb ccii
 xrx x 0 rx
 
 * hold both outputs mid-window through noiseless loads

@@ -14,11 +14,11 @@ vpd pd 0 0
 vpdb pdb 0 {vdd}
 
 * bias and divider
-xbias vdd 0 ib pd pdb ibc vbn bias
+xbias vdd 0 ib pd pdb ibc ibs vbn bias
 xdivider vdd 0 pdb y vl vh divider
 
 * conveyor with the loop broken between X and XF
-xdut vdd 0 ibc y x xf zp zn pd pdb ccii
+xdut vdd 0 ibc ibs y x xf zp zn pd pdb ccii
 xrx x 0 rx
 vinject x xf dc 0 ac 0
 iinject 0 xf dc 0 ac 0

@@ -17,7 +17,7 @@ vpd pd 0 0
 vpdb pdb 0 {vdd}
 
 * bias and taps
-xbias vdd 0 ib pd pdb ibc vbn bias
+xbias vdd 0 ib pd pdb ibc ibs vbn bias
 xdivider vdd 0 pdb ytap vl vh divider
 vibc ibc 0 0
 

@@ -15,9 +15,9 @@ vpd pd 0 0
 vpdb pdb 0 {vdd}
 
 * bias, taps, conveyor and RX as at the top level
-xbias vdd 0 ib pd pdb ibc vbn bias
+xbias vdd 0 ib pd pdb ibc ibs vbn bias
 xdivider vdd 0 pdb y vl vh divider
-xccii vdd 0 ibc y x x zp zn pd pdb ccii
+xccii vdd 0 ibc ibs y x x zp zn pd pdb ccii
 vrx x xr 0
 xrx xr 0 rx
 xdwelly y vdd sky130_fd_pr__diode_pw2nd_05v5 area=1352 perim=208 rs_int=0

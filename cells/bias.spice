@@ -1,5 +1,5 @@
 * bias
-.subckt bias VDD VSS IB PD PDB IBC VBN
+.subckt bias VDD VSS IB PD PDB IBC IBS VBN
 
 * join IB to the reference diode
 * w=0.35 l=1 is about 2.6 kohm, under 1 mV at 200 nA
@@ -26,6 +26,10 @@ XCAS MIRROR VBN CASCODE VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9
 XDIODE MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOUT1 IBC MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOUT2 IBC MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* copy about 50 nA into the conveyor's start-up sense
+* L=16 halves the current of an L=8 leg
+XSENSE IBS MIRROR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * clamp both bias gates in power-down
 * IB returns to VSS through XOFFN, about 1 mV at 200 nA

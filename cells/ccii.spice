@@ -1,5 +1,5 @@
 * ccii
-.subckt ccii VDD VSS IBC Y X XF ZP ZN PD PDB
+.subckt ccii VDD VSS IBC IBS Y X XF ZP ZN PD PDB
 
 * input pair bias
 * W=20 L=20 on MR, M1 and M2 for threshold match, referred to Y by gm/gmb of about 3.6
@@ -43,8 +43,11 @@ XM12 NAB NAB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd
 * cascode bias
 * VC sits about 0.45 V plus one Vsg below VDD, and part of that drop follows 0.15 VDD / RX
 * through M19 on the Z- mirror gate. M14 then sees about the same Vsd change over supply as
-* M21 at 0.625 VDD. M19S also keeps VC from resting at VDD after release, when U is still off.
-XRC VDD P15 VSS sky130_fd_pr__res_high_po w=0.35 l=3300
+* M21 at 0.625 VDD. VC rests at VSS in power-down, so the cascodes are already on at release
+* and the X branch cannot wait on a VC that U has not yet pulled down.
+* W=1 L=0.5 switch opens the RC branch in power-down
+XSRC VRC PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRC VRC P15 VSS sky130_fd_pr__res_high_po w=0.35 l=3300
 XM15 VC VC P15 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * W=1.6 and 3.6 put more of the RC drop on the X-following share, which takes the Z+ ratio
 * drift in the loop at slow from 0.23% to 0.09%
@@ -78,34 +81,52 @@ XM28 P1 U VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 p
 XM29 P2 U VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XM30 ZN T P2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-* start-up kick
-* At release KICK rises and KICKB falls, and each cap below carries a slow bias node most of
-* the way to its operating point. The bias currents alone take over 20 us. The caps hold no
-* charge in power-down, and the inverters draw no static current. VC has no kick, because it
-* follows U and NAB within a few microseconds and a kick only made it overshoot.
-* N78 and X3 take small kicks and IBC a large one. A larger N78 or X3 kick overshoots X at
-* the fast corner, and a smaller IBC kick leaves the slow corner waiting on the pair current.
-* The IBC kick is 28 um because 30 um already overdrives the pair at ff, 1.3 V, 70 C with
-* res and cap high, where D1 and D2 then collapse and X sits near 0.5 V for about 5 us.
-* N78 and X3 take 14 um, not the 10 and 12 um sized on the schematic, because the drawn
-* wiring adds about 150 fF to each node and shrinks its kick; 15 um on X3 or 16 um on N78
-* already gives 0.37 to 0.60% second-period error at ff, 1.3 V, 70 C with res and cap high.
-XKP KICK PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XKN KICK PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XKBP KICKB KICK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XKBN KICKB KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCKIBC KICK IBC sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-XCKNAB KICK NAB sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-XCKN78 KICK N78 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XCKG34 G34 KICKB sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-XCKX3 X3 KICKB sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* start-up aid
+* AID is set by PD and cleared once MRS, an 8/20 copy of MR in the same p-well, sinks more than
+* the 50 nA sense leg of the bias block. That happens about 15 mV before IBC arrives, because
+* MRS carries 80 nA there. While AID is high, resistor-limited currents pull IBC, NAB and N78 up
+* and G34 and X3 down. Their size sets only the slew; AID ends on the sensed bias, not on a time.
+XMRS IBS IBC VSS Y sky130_fd_pr__nfet_01v8 w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XIBSC IBS PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* sense inverter
+* L=1 keeps its crossover current small while IBS falls slowly
+XDETP DET IBS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XDETN DET IBS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* hold AID from power-down until DET, AID = not (DET or AIDB), AIDB = not (PD or AID)
+XAIDP1 AID1 DET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XAIDP2 AID AIDB AID1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XAIDN1 AID DET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XAIDN2 AID AIDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XAIDBP1 AIDB1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XAIDBP2 AIDB AID AIDB1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XAIDBN1 AIDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XAIDBN2 AIDB AID VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* push IBC up, about 1.4 uA at release
+XAIS AI AIDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRAI AI IBC VSS sky130_fd_pr__res_high_po w=0.35 l=500
+
+* push NAB and N78 up, into their diodes
+XANS AN AIDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRAN AN NAB VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+XA7S A7 AIDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRA7 A7 N78 VSS sky130_fd_pr__res_high_po w=0.35 l=3000
+
+* pull G34 and X3 down
+* Without the G34 pull the rising IBC lifts D1, D2 and G34 above VDD and the loads stay off.
+XAGS AG AID VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRAG G34 AG VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+XAXS AX AID VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRAX X3 AX VSS sky130_fd_pr__res_high_po w=0.35 l=4000
 
 * power-down clamps
 * L=0.5 for low off leakage at the fast corner
 XS1 IBC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XS2 G34 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XS3 X3 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XS4 VC PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XS4 VC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XS5 N78 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XS6 NAB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XS7 U PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42

@@ -1,5 +1,5 @@
 * control
-.subckt control VDD VSS PD LO HI CHG CHGB CLAMP PDB OUT
+.subckt control VDD VSS PD READY LO HI CHG CHGB CLAMP PDB OUT
 
 * A PMOS that is off in power-down with VDD across it is hvt or standard at
 * L=0.18 or more, because a standard PMOS at L=0.15 leaks about 7 nA/um and
@@ -46,10 +46,16 @@ XCHGBN CHGB Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=
 XCHGP CHG CHGB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCHGN CHG CHGB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
 
+* gate OUT with READY
+* OUT stays low after release until the wake timer ends, while the loop already runs, so the
+* periods that carry the conveyor's start-up never reach OUT. OUTB = not (QB and READY).
+XOUTBP OUTB QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XOUTBP2 OUTB READY VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XOUTBN OUTB QB OUTBS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOUTBN2 OUTBS READY VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * buffer OUT into 1 pF
 * L=0.2 on XOUTP because OUT is held low in power-down
-XOUTBP OUTB QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XOUTBN OUTB QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOUTP OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XOUTN OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -6,15 +6,16 @@
 .include comparator.spice
 .include control.spice
 .include steer.spice
+.include wake.spice
 
 .subckt pitcap VDD VSS IB PD SENSE OUT
 
 * references and bias
-xbias VDD VSS IB PD pdb ibc vbn bias
+xbias VDD VSS IB PD pdb ibc ibs vbn bias
 xdivider VDD VSS pdb y vl vh divider
 
 * conveyor, feedback input tied to X here so a bench can break it
-xccii VDD VSS ibc y x x zp zn PD pdb ccii
+xccii VDD VSS ibc ibs y x x zp zn PD pdb ccii
 xrx x VSS rx
 
 * conveyor well junctions, which Magic does not extract
@@ -28,8 +29,9 @@ xddnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=4891.8 perim=558.
 xcomplo VDD VSS vbn vl SENSE lo PD pdb comparator
 xcomphi VDD VSS vbn SENSE vh hi PD pdb comparator
 
-* latch, power-down logic and output buffer
-xcontrol VDD VSS PD lo hi chg chgb clamp pdb OUT control
+* wake timer, latch, power-down logic and output buffer
+xwake VDD VSS vbn PD pdb ready wake
+xcontrol VDD VSS PD ready lo hi chg chgb clamp pdb OUT control
 xsteer VDD VSS zp zn SENSE vl chg chgb clamp steer
 
 * estimated wire loads, 8 fF each on the long nets

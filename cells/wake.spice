@@ -1,0 +1,24 @@
+* wake
+.subckt wake VDD VSS VBN PD PDB READY
+
+* precharge the timer in power-down
+* W=2 L=0.15 recharges it within a 100 ns power-down pulse
+XPRE TIMER PDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* discharge it with one 50 nA bias unit
+* 0.8 pF from VDD to the inverter threshold takes about 13 us at 1.2 V
+XDISCHARGE TIMER VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCTIMER TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* square up READY
+* L=1 on the first inverter keeps its crossover current small on the slow ramp
+XINV1P TIMERB TIMER VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XINV1N TIMERB TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XINV2P READYB TIMERB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XINV2N READYB TIMERB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XINV3P READY READYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XINV3N READY READYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* add estimated wire load, READY to the control block
+XWIREREADY READY VSS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+.ends
