@@ -104,21 +104,30 @@ XAIDBP2 AIDB AID AIDB1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps
 XAIDBN1 AIDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XAIDBN2 AIDB AID VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
+* gate the aid with PDB, AIDN = not (AID and PDB), AIDP = not AIDN
+* AID is already high in power-down, where the pushed nodes sit on their clamps.
+XAIDNP1 AIDN AID VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XAIDNP2 AIDN PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XAIDNN1 AIDN AID AIDN1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XAIDNN2 AIDN1 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XAIDPP AIDP AIDN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XAIDPN AIDP AIDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
 * push IBC up, about 1.4 uA at release
-XAIS AI AIDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XAIS AI AIDN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRAI AI IBC VSS sky130_fd_pr__res_high_po w=0.35 l=500
 
 * push NAB and N78 up, into their diodes
-XANS AN AIDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XANS AN AIDN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRAN AN NAB VSS sky130_fd_pr__res_high_po w=0.35 l=2000
-XA7S A7 AIDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XA7S A7 AIDN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRA7 A7 N78 VSS sky130_fd_pr__res_high_po w=0.35 l=3000
 
 * pull G34 and X3 down
 * Without the G34 pull the rising IBC lifts D1, D2 and G34 above VDD and the loads stay off.
-XAGS AG AID VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XAGS AG AIDP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRAG G34 AG VSS sky130_fd_pr__res_high_po w=0.35 l=2000
-XAXS AX AID VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XAXS AX AIDP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRAX X3 AX VSS sky130_fd_pr__res_high_po w=0.35 l=4000
 
 * power-down clamps
