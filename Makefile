@@ -45,6 +45,7 @@ plots:
 table:
 	$(if $(RUN),,$(error name the run that made $(SPEC) with RUN="..."))
 	$(PYTHON) doc/results_table.py $(SPEC) --run "$(RUN)"
+	$(PYTHON) doc/results_table.py $(SPEC) --run "$(RUN)" --into README.md
 
 # Draw the conveyor in Magic into build/layout/ccii.gds
 layout:

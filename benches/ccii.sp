@@ -36,7 +36,7 @@ vzn zn zndrive 0
 ezn zndrive 0 vdd 0 0.625
 
 .control
-save v(x) v(y) v(vddc) v(xdut.d1) v(xdut.d2) v(xdut.s3) v(xdut.s4) i(vrx) i(vzp) i(vzn) i(vconveyor) i(vy) i(vxf)
+save v(x) v(y) v(ibs) v(vddc) v(xdut.d1) v(xdut.d2) v(xdut.s3) v(xdut.s4) i(vrx) i(vzp) i(vzn) i(vconveyor) i(vy) i(vxf)
 
 * operating point at the corner supply
 op
@@ -87,6 +87,10 @@ let startup_us = (vecmax(time * x_outside) - 2u) * 1e6
 let x_released = time gt 2.01u
 let x_peak_pct = vecmax(v(x) * x_released) / x_final * 100
 
-print powerdown_na startup_us x_peak_pct
+* end of the start-up aid, when IBS falls through half the supply
+let ibs_high = v(ibs) gt (v(vddc)[0] / 2)
+let aid_end_us = (vecmax(time * ibs_high * x_released) - 2u) * 1e6
+
+print powerdown_na startup_us x_peak_pct aid_end_us
 .endc
 .end

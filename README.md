@@ -2,12 +2,6 @@
 
 pitcap is a capacitance-to-period hard macro in SKY130. It turns a 2 to 20 pF sensor capacitance into a square wave whose period grows by about 0.6 us per pF, from a 1.1 to 1.3 V supply over 0 to 70 C, with a power-down pin and a defined wake-up. It serves a humidity and pressure sensor chip, which trims the gain.
 
-The macro is a relaxation oscillator. A second-generation current conveyor copies Y = 0.15 VDD onto X, where it drives RX (about 166 kohm of res_high_po) to VSS. A replica of the X branch sources that current into the sensor (Z+), and a mirrored copy sinks it (Z-). Two continuous-time comparators compare SENSE with taps at 0.5 VDD and 0.75 VDD of the same divider and set and reset a latch, which steers Z+ or Z- onto SENSE. Both the current and the window scale with VDD, so the period is set by the sensor, RX and the divider ratios:
-
-    T = 2 C (VH - VL) / I + 2 (tdL + tdH) = (10/3) RX (C + Cp) + 2 (tdL + tdH)
-
-The conveyor's amplifier uses a tail-less NMOS input pair driven through its bodies, in deep n-well, with local positive feedback through the crossed bodies of its PMOS loads, so that Y can sit near ground. Every block is transistor-level SPICE. The conveyor is drawn in Magic, and the whole oscillator is signed off with its extracted netlist in place of its schematic.
-
 ## Block diagram
 
                       VDD
@@ -15,16 +9,38 @@ The conveyor's amplifier uses a tail-less NMOS input pair driven through its bod
        PD --+---> [divider] --Y--------------+
             |        |VL  |VH                |
             |        |    |             +----v----------------+
-       IB --+-> [bias] --IBC----------->| ccii                |--X--[rx]--VSS
+       IB --+-> [bias] --IBC, IBS------>| ccii                |--X--[rx]--VSS
             |        |VBN               | bulk-driven OTA,    |
             |        |                  | class-AB X stage,   |
+            |        |                  | start-up aid,       |
             |        |                  | Z+ replica, Z- copy |
             |        |                  +--ZP-------ZN--------+
             |        |                     |         |
             |  [comparator lo] <--+     [steer]------+
             |  [comparator hi] <--+------- | -------------- SENSE --[sensor]
             |        | LO   | HI           | CHG CHGB CLAMP
-            +---> [control: SR latch, power-down logic, output buffer] --> OUT
+            +---> [wake timer] --READY--> [control: SR latch, power-down logic, output gate and buffer] --> OUT
+
+## Results
+
+The table holds every row of the sign-off at every corner: the rows of the specification, the project's own rows and the block targets of the plan. It is written by `doc/results_table.py` from `values.csv` and the status column of `signoff run signoff/pitcap.toml` in the run that its first line names. Every row of the whole oscillator runs with the extracted conveyor and the other blocks as schematics. The sign-off labels these figures "on the schematic", which the pending list records as a fault of the tool. A range gives the least and greatest of the mismatch samples, with their number in parentheses.
+
+<!-- results table begins -->
+<!-- results table ends -->
+
+Every open item, with its reason, stands in `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.md`) repeats this table and adds the period, supply and wake-up plots, the sensitivities to the sensor's series resistance, leakage and temperature, and the rows that are not met.
+
+## Design
+
+The macro is a relaxation oscillator. A second-generation current conveyor copies Y = 0.15 VDD onto X, where it drives RX (about 166 kohm of res_high_po) to VSS. A replica of the X branch sources that current into the sensor (Z+), and a mirrored copy sinks it (Z-). Two continuous-time comparators compare SENSE with taps at 0.5 VDD and 0.75 VDD of the same divider and set and reset a latch, which steers Z+ or Z- onto SENSE. Both the current and the window scale with VDD, so the period is set by the sensor, RX and the divider ratios:
+
+    T = 2 C (VH - VL) / I + 2 (tdL + tdH) = (10/3) RX (C + Cp) + 2 (tdL + tdH)
+
+The conveyor's amplifier uses a tail-less NMOS input pair driven through its bodies, in deep n-well, with local positive feedback through the crossed bodies of its PMOS loads, so that Y can sit near ground. Every block is transistor-level SPICE. The conveyor is drawn in Magic, and the whole oscillator is signed off with its extracted netlist in place of its schematic.
+
+The period model (`model/pitcap.py`) builds the period from block simulations that its bench `model` runs at each corner, and compares it with the whole oscillator at 10 pF in the same run. The model's note in `doc/notes/` gives its equation, its error terms, and its sweeps over 2 to 20 pF, temperature and mismatch.
+
+The project adds rows of its own. The conveyor's phase margin is held at both ends of the supply range, because the first cut gave 54.1 degrees at ss, 0 C, 1.3 V. Random conveyor and comparator offsets do not scale with the supply, so the supply bench also runs under 10 fixed-seed mismatch samples at typical, and that row stays open. The wake-up rows are also held after power-down pulses of 100 ns, 4 us and 60 us entered while the loop runs, at 2 pF as at 10 pF.
 
 ## Ports
 
@@ -37,15 +53,7 @@ The conveyor's amplifier uses a tail-less NMOS input pair driven through its bod
 | SENSE | analog | sensor terminal, 2 to 20 pF to VSS |
 | OUT | digital out | square wave into 1 pF; low while SENSE charges |
 
-With PD high the divider is opened, every bias is off, SENSE is tied to the lower tap (then at VSS) and OUT is low. IB still flows into its pin. After PD falls, SENSE charges from 0 V and the first rising edge of OUT comes when it reaches the upper tap. Periods are measured between rising edges of OUT.
-
-## Results
-
-The datasheet (`doc/datasheet.md`) holds every row of the sign-off at every corner, the period, supply and wake-up plots, the sensitivities to the sensor's series resistance, leakage and temperature, and the rows that are not met. Every open item, with its reason, stands in `signoff/pending`, which CI prints. Every row of the whole oscillator runs with the extracted conveyor and the other blocks as schematics. The sign-off labels these figures "on the schematic", which the pending list records as a fault of the tool.
-
-The period model (`model/pitcap.py`) builds the period from block simulations that its bench `model` runs at each corner, and compares it with the whole oscillator at 10 pF in the same run. It falls 0.4 to 1.7% short of the transistors, within the 2% of its row (model bench, drawn conveyor extracted). The model's note in `doc/notes/` gives its equation, its error terms, and its sweeps over 2 to 20 pF, temperature and mismatch.
-
-The project adds two rows of its own. The conveyor's phase margin is held at both ends of the supply range, because the first cut gave 54.1 degrees at ss, 0 C, 1.3 V. Random conveyor and comparator offsets do not scale with the supply, so the supply bench also runs under 10 fixed-seed mismatch samples at typical, and that row stays open.
+With PD high the divider is opened, every bias is off, SENSE is tied to the lower tap (then at VSS) and OUT is low. IB still flows into its pin. When PD falls, the conveyor's start-up aid pushes its slow bias nodes until a copy of its input-pair bias diode shows that the bias has arrived, and the loop starts to run at once. A wake timer of about 13 us (one 50 nA bias unit discharging 0.8 pF) holds OUT low meanwhile, so that the periods that still carry the conveyor's settling never reach OUT. The first rising edge of OUT comes at the end of the timer or at the next rising edge of the latch after it, and the first full period starts there. A power-down pulse of any width restarts the aid and the timer. Periods are measured between rising edges of OUT.
 
 ## Conveyor layout
 
@@ -78,7 +86,7 @@ You need ngspice 45, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT
 | `make model-temperature` | runs the model bench at 0, 35 and 70 C at typical |
 | `make model-mismatch` | runs the model bench on 10 mismatch samples at typical |
 
-`make signoff` draws the conveyor and runs both configurations at every corner, as CI does. `make plots RUN="..."` redraws the datasheet's plots from the last whole run (it needs matplotlib), and `make table RUN="..."` rewrites its results table, where RUN names that run for the titles. `make layout-plot` redraws `doc/ccii_layout.png` with the klayout Python module. `.ci/run` installs what CI needs, runs `make test`, draws the conveyor, runs `signoff run` on `signoff/pitcap.toml` and `signoff/ccii.toml`, and prints `signoff/pending`.
+`make signoff` draws the conveyor and runs both configurations at every corner, as CI does. `make plots RUN="..."` redraws the datasheet's plots from the last whole run (it needs matplotlib), and `make table RUN="..."` rewrites the results tables of the datasheet and of this README, where RUN names that run for the titles. `make layout-plot` redraws `doc/ccii_layout.png` with the klayout Python module. `.ci/run` installs what CI needs, runs `make test`, draws the conveyor, runs `signoff run` on `signoff/pitcap.toml` and `signoff/ccii.toml`, and prints `signoff/pending`.
 
 ## Files
 
@@ -95,5 +103,5 @@ You need ngspice 45, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT
 | `model/` | the period model, its bench and its sweep over the sensor range |
 | `doc/datasheet.md` | the datasheet |
 | `doc/plot_datasheet.py` | draws the datasheet's period, supply and wake-up plots from a sign-off run's logs |
-| `doc/results_table.py` | writes the datasheet's results table from a sign-off run's `values.csv` |
+| `doc/results_table.py` | writes the results tables of the datasheet and of this README from a sign-off run's `values.csv` |
 | `doc/plot_layout.py` | draws `doc/ccii_layout.png` from the conveyor's GDS |

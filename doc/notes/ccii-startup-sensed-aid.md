@@ -1,0 +1,49 @@
+# Conveyor: start-up aid on the sensed bias, and a wake timer on OUT
+
+## What failed
+
+The start-up kick of the conveyor was five MIM capacitors driven by a rail step at release (IBC, NAB and N78 up, G34 and X3 down). Their charge was sized open loop, once against the schematic and once against the drawn wiring. Runs of the landed design in plain ngspice, outside the sign-off, found four failing cases (the design review's cases from the first phase):
+
+| Case | Figure before |
+|---|---|
+| W1, fast_rc_high, 10 pF, schematic conveyor | first edge 2.96 us, second period +16.8% |
+| W2, typical, PD high for 4 us while running | first two periods -3.0% and +3.5% (schematic), +24.7% and +1.9% (extracted) |
+| W3, typical, 100 ns PD pulse while running | next two periods +5.8% and +3.5% (schematic), +36% and +27% (extracted) |
+| W4, typical, 2 pF | second period -4.3% (schematic), +2.4% (extracted) |
+
+## Cause
+
+Private runs of the whole macro with the conveyor's inner nodes saved (schematic, 2 pF, typical) showed three things.
+
+- The conveyor settles slowly from power-down. X was 50 mV from Y at 2 to 3 us after release and still 15 mV off at 6 to 8 us, so at 2 pF the first three periods were -19%, -4% and +7% off. At slow, X reached Y only 12 us after release. VC, which rested at VDD in power-down, came down last and starved the X branch through its cascode.
+- A kick carries a charge set by VDD and its capacitor, while the level a node must reach is set by the bias and the thresholds. No one size holds from ss to ff with both wirings.
+- The loop keeps settling after X has reached Y. Even when the oscillator's start was held back until the conveyor had settled, the first periods after the start were off by 0.5 to 1%, because VC, T and U take several microseconds to reach the periodic state of the switched outputs. With the loop held for 8 us, the second period was still -1.4% at slow and -1.3% at fast_rc_high.
+
+## Fix
+
+Three changes, all in the schematic.
+
+1. **An aid that ends on its bias.** A latch AID is set by PD. While AID and PDB are high, resistor-limited currents push IBC (about 1.4 uA), NAB and N78 up, and pull G34 and X3 down. MRS, an 8/20 copy of MR in the same p-well, compares IBC with a 50 nA sense leg from the bias block. At the final IBC it would carry 80 nA, so it trips about 15 mV before IBC arrives, and the latch clears AID. The resistor sizes set only how fast each node moves. When the aid ends, it ends on the sensed bias. AID is gated with PDB, because the pushed nodes sit on their clamps in power-down. An ungated first version drew 4.99 uA there.
+2. **VC rests at VSS.** The RC branch of the cascode bias opens in power-down and VC is clamped to VSS, so the cascodes conduct from release.
+3. **A wake timer on OUT.** The loop runs from release, but OUT is held low until READY. A 0.8 pF MIM is precharged in power-down and discharged by one 50 nA VBN unit (about 13 us at typical, 14 to 15 us at slow and fast_rc_high). OUT = QB and READY, so the first OUT edge comes at READY or at the next latch edge after it. The periods that carry the conveyor's settling never reach OUT. Any PD pulse of 100 ns or more recharges the timer and sets AID again.
+
+Without the G34 pull, the rising IBC lifted D1, D2 and G34 about 0.15 V above VDD and the loads stayed off. Without the X3 and N78 pushes, X stayed near 0 V for over 20 us. With an X3 pull alone and AID cleared on a copy of M14, AID ended 0.5 us after release, long before IBC, and the loop then stalled with D1 and D2 near VDD.
+
+## Figures
+
+The wakeup bench releases PD at 5 us and then enters power-down for 100 ns, 4 us and 60 us while the loop runs. It prints the first edge and the second full period after each release against the settled period at the end of the run. `signoff sim signoff/pitcap.toml wakeup --corner NAME --samples 0 --schematic` at commit e5be685's circuit, before the aid was gated with PDB (the gate changes nothing after release), gave:
+
+| Corner | 10 pF first edge, worst | 10 pF second period, worst | 2 pF first edge, worst | 2 pF second period, worst |
+|---|---|---|---|---|
+| typical | 14.74 us | 0.008% | 13.00 us | 0.14% |
+| slow | 17.44 us | 0.012% | 14.77 us | 0.21% |
+| fast | 12.55 us | 0.011% | 11.72 us | 0.062% |
+| fast_rc_high | 16.90 us | 0.014% | 15.27 us | 0.28% |
+
+These are schematic figures. The power-down current at fast is 10.1 nA after the PDB gate (powerdown bench, schematic). Power at typical is 9.45 uW, the period 6.091 us (osc bench, schematic). The loop's phase margin at slow is 61.5 deg at 1.1 V and 60.0 deg at 1.3 V (loop bench, schematic). The ccii bench at typical, over 10 fixed-seed mismatch samples, ended the aid 0.97 to 0.99 us after release in every sample, with X settled within 1% after 9.4 to 10.3 us (`signoff sim signoff/pitcap.toml ccii --corner typical --samples 10 --schematic`).
+
+## Costs and limits
+
+- The first edge is set by the timer at small capacitance. At 10 pF it is at most the timer plus half a period, 17.4 us at slow. At 20 pF, which no row judges, the first ramp from 0 V to the upper tap takes about 17 us at typical, and the first edge can come up to half a period after the timer, so it can exceed 20 us at slow. This was not simulated.
+- The first full period after the timer can be short, because OUT may rise at READY in the middle of a discharge. Your counter should drop the first period.
+- The timer follows VDD (the discharge ends at the inverter threshold, near VDD/2) and the MIM's corner, about 13 us at typical and up to 15 us at the slow and fast_rc_high corners.
