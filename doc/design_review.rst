@@ -5,7 +5,10 @@ The plan of pitcap was reviewed before any circuit was drawn, by reviewers who h
 no part in it and who worked concrete cases by hand. A second reading of the plan
 added case 8. Cases 9 and 10 come from a review of a later change, the
 comparator's resistor-loaded preamplifier, by a reviewer with no part in it, who
-ran short simulations. This table keeps each failing case, what was done about it,
+ran short simulations. Cases W1 to W4 come from runs of the landed first phase
+outside the sign-off, with the schematic conveyor (S) and its extraction (E).
+Cases R1 to R5 come from a review of the second-phase plan by a reviewer with no
+part in it, who worked them by hand. This table keeps each failing case, what was done about it,
 and the bench or run that now covers it. Figures are from the schematic, from
 ``signoff run`` on both configurations at commit e5155c7, unless a row says
 otherwise. A case that no run covers yet says so.
@@ -140,3 +143,71 @@ otherwise. A case that no run covers yet says so.
        (signoff sim, schematic); 58.5 deg with the extracted conveyor, and the
        conveyor alone gives 57.7 deg extracted (CI run); 61.2 deg extracted
        after the larger X3 kick cap (signoff sim, commit 3c1be8d)
+   * - W1
+     - fast_rc_high (ff, 1.3 V, 70 C, res and cap high), 10 pF, schematic
+       conveyor: first edge 2.96 us, second period +16.8%. The extraction
+       passed only because the kick capacitors had been sized against its
+       wiring.
+     - serious
+     - The kick capacitors are gone. A start-up aid pushes the slow nodes until
+       a copy of MR in its p-well shows that the pair bias has arrived, and a
+       wake timer holds OUT low for about 13 us while the loop settles
+       (conveyor start-up aid note).
+     - first_edge, second_period and the wake rows at fast_rc_high, run on the
+       extraction in CI and with ``signoff sim --schematic`` (figures in that
+       note)
+   * - W2
+     - Typical, PD raised for 4 us while running: the first two full periods
+       after release were -3.0% and +3.5% (S), +24.7% and +1.9% (E) off.
+     - serious
+     - Any PD pulse sets the aid again and recharges the timer, so every
+       release starts as from a long power-down.
+     - wake_first_edge and wake_second_period rows (wakeup bench, pulses of
+       100 ns, 4 us and 60 us while running) at every corner
+   * - W3
+     - Typical, a 100 ns PD pulse while running: the next two periods were
+       +5.8% and +3.5% (S), +36% and +27% (E) long.
+     - serious
+     - As W2. The timer's precharge device refills it within 100 ns. PD is
+       not filtered, and pulses shorter than 100 ns were not simulated.
+     - the same rows, 100 ns pulse
+   * - W4
+     - Typical, 2 pF: the second full period was -4.3% (S) and +2.4% (E)
+       off, because the bias was still settling during the first short
+       periods.
+     - serious
+     - The wake timer keeps those periods off OUT.
+     - wake_first_edge_2p and wake_second_period_2p rows at every corner
+   * - R1
+     - A chopper that swaps only the bodies and drains of M1 and M2 cancels
+       neither the loads' nor the second stage's offset.
+     - serious
+     - The chopper must span the amplifier up to X3.
+     - not built yet (pending item conveyor_chopper)
+   * - R2
+     - Idle CRL and CRH held on the VL tap would stretch the second period by
+       about 10%.
+     - serious
+     - Idle capacitors held at VSS or on a node of their own.
+     - not built yet (pending item reference_channel)
+   * - R3
+     - A channel gate in the ramp path, with the comparators on the loop side,
+       narrows the window by its drop, about 12% of period over the supply.
+     - serious
+     - One steer pair a channel, comparators behind a sense gate.
+     - not built yet (pending item reference_channel)
+   * - R4
+     - A comparator sized to about 1 mV needs 4.5 times the pair's area, and
+       an auto-zero switch from a minimum gate is near 8 Mohm at ss, 1.1 V,
+       0 C.
+     - serious
+     - 2 mV rms a comparator with the conveyor chopped, input capacitance held
+       constant or the switch built as a sense gate.
+     - not built yet (pending items conveyor_chopper and
+       pitcap:spec:supply_mismatch)
+   * - R5
+     - OUT is low in power-down, so a channel register clocked by its falling
+       edge keeps the old channel through power-down.
+     - minor
+     - The channel register loads CH while PD is high.
+     - not built yet (pending item reference_channel)
