@@ -206,6 +206,9 @@ echo "comparator: wake-up ramp done"
 * window offset from a DC sweep of each sensor node, 10 uV steps
 * Offsets are sensor-node trip points against their own taps, so a
 * positive window offset widens the window.
+* Every DC point here needs gmin stepping, about 0.1 s each, so each trip
+* point is found in 1 mV steps over 20 mV, then 0.1 mV steps, and read from
+* a last sweep on the 10 uV grid of the whole 20 mV.
 alterparam lostart = 0.5
 alterparam histart = 0.75
 reset
@@ -217,11 +220,40 @@ let lofrom = vlnow - 0.01
 let loto = vlnow + 0.01
 let hifrom = vhnow - 0.01
 let hito = vhnow + 0.01
-dc vramplo $&lofrom $&loto 10u
+let near = 0
+let nearfrom = 0
+let nearto = 0
+
+* lower comparator
+dc vramplo $&lofrom $&loto 1m
+meas dc coarselo when v(lo)=v(mid) cross=1
+let const.nearfrom = coarselo - 1.1e-3
+let const.nearto = coarselo + 1.1e-3
+setplot const
+dc vramplo $&nearfrom $&nearto 0.1m
+meas dc nearlo when v(lo)=v(mid) cross=1
+let const.near = nearlo
+setplot const
+let nearfrom = lofrom + floor((near - 0.12e-3 - lofrom) / 10e-6) * 10e-6
+let nearto = nearfrom + 0.25e-3
+dc vramplo $&nearfrom $&nearto 10u
 meas dc triplo when v(lo)=v(mid) cross=1
 let const.offset_lo_mv = (triplo - const.vlnow) * 1e3
 setplot const
-dc vramphi $&hifrom $&hito 10u
+
+* upper comparator
+dc vramphi $&hifrom $&hito 1m
+meas dc coarsehi when v(hi)=v(mid) cross=1
+let const.nearfrom = coarsehi - 1.1e-3
+let const.nearto = coarsehi + 1.1e-3
+setplot const
+dc vramphi $&nearfrom $&nearto 0.1m
+meas dc nearhi when v(hi)=v(mid) cross=1
+let const.near = nearhi
+setplot const
+let nearfrom = hifrom + floor((near - 0.12e-3 - hifrom) / 10e-6) * 10e-6
+let nearto = nearfrom + 0.25e-3
+dc vramphi $&nearfrom $&nearto 10u
 meas dc triphi when v(hi)=v(mid) cross=1
 let const.offset_hi_mv = (triphi - const.vhnow) * 1e3
 setplot const

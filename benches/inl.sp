@@ -12,9 +12,11 @@ foreach c 2 3 5 8 12 16 20
   alterparam csense = $c{p}
   reset
 
-  * settle for 30 us and two periods, then run for three more
+  * settle for 30 us and two periods, then run for two and a half more
+  * The two rising edges after the settle come within two periods, and the
+  * half period covers periods up to 25% over the estimate.
   let settle = (30 + 1.3 * $c) * 1e-6
-  let stop = settle + 3 * (0.62 * $c + 0.8) * 1e-6
+  let stop = settle + 2.5 * (0.62 * $c + 0.8) * 1e-6
   tran 5n $&stop 0 5n
 
   * settled period between the first two rising edges after that

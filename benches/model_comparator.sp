@@ -39,8 +39,9 @@ xhgp hgate hi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps
 
 .control
 * offsets from DC sweeps of each sensor node against its own tap
-* A coarse sweep finds the trip point and a fine one pins it, because every
-* point near the trip needs gmin stepping.
+* Every DC point here needs gmin stepping, so each trip point is found in
+* 1 mV steps over 20 mV, then 0.1 mV steps, and pinned in 10 uV steps on the
+* grid of one 10 uV sweep over the 20 mV.
 op
 setplot const
 let model_offset_lo_mv = 0
@@ -51,21 +52,40 @@ let lofrom = vlnow - 0.01
 let loto = vlnow + 0.01
 let hifrom = vhnow - 0.01
 let hito = vhnow + 0.01
-dc vramplo $&lofrom $&loto 0.5m
-meas dc triplo when v(lo)=v(mid) cross=1
-let const.lofrom = triplo - 0.5e-3
-let const.loto = triplo + 0.5e-3
+let near = 0
+let nearfrom = 0
+let nearto = 0
+
+* lower comparator
+dc vramplo $&lofrom $&loto 1m
+meas dc coarselo when v(lo)=v(mid) cross=1
+let const.nearfrom = coarselo - 1.1e-3
+let const.nearto = coarselo + 1.1e-3
 setplot const
-dc vramplo $&lofrom $&loto 10u
+dc vramplo $&nearfrom $&nearto 0.1m
+meas dc nearlo when v(lo)=v(mid) cross=1
+let const.near = nearlo
+setplot const
+let nearfrom = lofrom + floor((near - 0.12e-3 - lofrom) / 10e-6) * 10e-6
+let nearto = nearfrom + 0.25e-3
+dc vramplo $&nearfrom $&nearto 10u
 meas dc triplo when v(lo)=v(mid) cross=1
 let const.model_offset_lo_mv = (triplo - const.vlnow) * 1e3
 setplot const
-dc vramphi $&hifrom $&hito 0.5m
-meas dc triphi when v(hi)=v(mid) cross=1
-let const.hifrom = triphi - 0.5e-3
-let const.hito = triphi + 0.5e-3
+
+* upper comparator
+dc vramphi $&hifrom $&hito 1m
+meas dc coarsehi when v(hi)=v(mid) cross=1
+let const.nearfrom = coarsehi - 1.1e-3
+let const.nearto = coarsehi + 1.1e-3
 setplot const
-dc vramphi $&hifrom $&hito 10u
+dc vramphi $&nearfrom $&nearto 0.1m
+meas dc nearhi when v(hi)=v(mid) cross=1
+let const.near = nearhi
+setplot const
+let nearfrom = hifrom + floor((near - 0.12e-3 - hifrom) / 10e-6) * 10e-6
+let nearto = nearfrom + 0.25e-3
+dc vramphi $&nearfrom $&nearto 10u
 meas dc triphi when v(hi)=v(mid) cross=1
 let const.model_offset_hi_mv = (triphi - const.vhnow) * 1e3
 setplot const
