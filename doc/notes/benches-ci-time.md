@@ -42,7 +42,7 @@ The comparator bench takes 24 s at typical and 22 s at fast_rc_high, from 287 s 
 
 ## Figures before and after
 
-Comparator bench (schematic of bias, divider and comparator), `signoff sim signoff/pitcap.toml comparator --corner C --samples 0`. Every printed figure is unchanged to all ten printed digits at the three corners, delays, currents and release figures included.
+Comparator bench (schematic of bias, divider and comparator), `signoff sim signoff/pitcap.toml comparator --corner C --samples 0`. Every printed figure is unchanged in every printed digit at the three corners, delays, currents and release figures included.
 
 | Corner | offset_lo_mv | offset_hi_mv | offset_window_mv, before and after |
 |---|---|---|---|
@@ -62,10 +62,10 @@ The inl bench (conveyor extracted, `signoff sim signoff/pitcap.toml inl --corner
 
 ## Left as they are
 
-The whole-oscillator benches (osc, supply, inl, wakeup) now hold most of the sign-off's time, over 40 osc-length runs with the mismatch samples. Two ways to shorten them were tried in plain ngspice runs of the sign-off's own decks (their run.sp and cells.spice, conveyor extracted), and neither holds its figures.
+The whole-oscillator benches (osc, supply, inl, wakeup) now hold most of the sign-off's time, with about 80 runs as long as the osc bench's once the three supplies of the supply bench and the mismatch samples are counted. Two ways to shorten them were tried in plain ngspice runs of the sign-off's own decks (their run.sp and cells.spice, conveyor extracted), and neither holds its figures.
 
 A maximum step of 10 ns left the osc period at slow within 0.0001%, but the inl deck at typical read each period 3.5 to 17 ns short, which moved the INL from 0.320% to 0.357% of span. At slow the INL moved from 0.319% to 0.278%. The 5 ns step stays.
 
-Starting from the operating point with PD low and the latch and SENSE held by `.ic` removes the release, but the period is not settled any sooner at every corner. At typical and 1.3 V, periods 2 to 5 read up to 11 ns short, and at fast_rc_high the first four alternate by 8 ns. With a measurement from 16 us the supply figure at typical went from 0.665% to 0.732%. After release from power-down, the period at fast_rc_high still drifts by about 3 ns until 40 us, so the settling times of the osc, supply and inl benches stay as they are (note on the settled period taken too early).
+Starting from the operating point with PD low and the latch and SENSE held by `.ic` removes the release, but the period is not settled any sooner at every corner. At typical and 1.3 V, periods 2 to 5 read up to 11 ns short, and at fast_rc_high the first four alternate by 8 ns. Started that way and measured from 16 us, the supply bench gave 0.732% at typical against 0.665% (`signoff sim signoff/pitcap.toml supply --corner typical --samples 0` on the changed deck). After release from power-down, the period at fast_rc_high still drifts by about 3 ns until 40 us, so the settling times of the osc, supply and inl benches stay as they are (note on the settled period taken too early).
 
 Taken one at a time, the settled periods of these runs scatter by 2 to 4 ns from cycle to cycle at 2 pF and at fast_rc_high. Any change to which cycles are measured moves the INL by up to 0.05% of span for that reason alone.
