@@ -6,7 +6,7 @@
 * place the power-down pulses
 * Each segment leaves room for the first edge and two full periods at the slow corner, so every
 * pulse is entered while the loop runs. Pulses of 100 ns, 4 us and 60 us follow the first release.
-.param tseg={18u + 2.6e6*csense}
+.param tseg={19u + 1.8e6*csense}
 .param t1=5u
 .param t2={t1 + tseg}
 .param t3={t2 + 100n + tseg}
@@ -18,8 +18,9 @@ vpd pddrive 0 pwl(0 {vdd} {t1} {vdd} {t1+10n} 0
 + {t3} 0 {t3+10n} {vdd} {t3+4u} {vdd} {t3+4u+10n} 0
 + {t4} 0 {t4+10n} {vdd} {t4+60u} {vdd} {t4+60u+10n} 0)
 
-* Steps of 2 ns hold the period's time resolution near 0.1% at 2 pF.
-.tran 2n {tstop} 0 2n
+* Steps of 2 ns hold the period's time resolution near 0.1% at 2 pF, and 5 ns at 10 pF.
+.param tmax={csense < 5p ? 2n : 5n}
+.tran 2n {tstop} 0 {tmax}
 .save v(out) v(pd) v(sense) v(xdut.x) v(xdut.vl) v(xdut.vh)
 
 * release times, at the midpoint of each falling PD edge
