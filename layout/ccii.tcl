@@ -25,7 +25,6 @@ set devices {
     XM25  pfet_lvt  16   1    {T VC B VDD}
     XS2   pfet      0.42 0.5  {G34 PDB VDD VDD}
     XS3   pfet      0.42 0.5  {X3 PDB VDD VDD}
-    XS4   pfet      0.42 0.5  {VC PDB VDD VDD}
     XM7   nfet      4    4    {S7 N78 E7 VSS}
     XM7C  nfet      16   1    {N78 N78 S7 VSS}
     XM8   nfet      4    4    {S8 N78 E8 VSS}
@@ -41,6 +40,7 @@ set devices {
     XM29  nfet_lvt  8    8    {P2 U VSS VSS}
     XM30  nfet_lvt  8    1    {ZN T P2 VSS}
     XS1   nfet      0.42 0.5  {IBC PD VSS VSS}
+    XS4   nfet      0.42 0.5  {VC PD VSS VSS}
     XS5   nfet      0.42 0.5  {N78 PD VSS VSS}
     XS6   nfet      0.42 0.5  {NAB PD VSS VSS}
     XS7   nfet      0.42 0.5  {U PD VSS VSS}
@@ -53,35 +53,51 @@ set devices {
     XRS9  res       0.35 2000 {VDD R9}
     XRS10 res       0.35 2000 {VDD R10}
     XRS11 res       0.35 2000 {VDD R11}
-    XRC   res       0.35 3300 {VDD P15}
+    XRC   res       0.35 3300 {VRC P15}
     XRB   res       0.35 100  {T U}
     XRDL  res       0.35 500  {VSS VSS}
     XRDR  res       0.35 500  {VSS VSS}
     XCC   cap       10   10   {X3 X}
-    XKP   pfet      4    0.5  {KICK PD VDD VDD}
-    XKBP  pfet      4    0.5  {KICKB KICK VDD VDD}
-    XKN   nfet      1    0.5  {KICK PD VSS VSS}
-    XKBN  nfet      1    0.5  {KICKB KICK VSS VSS}
-    XCKIBC cap      28   28   {KICK IBC}
-    XCKNAB cap      17   17   {KICK NAB}
-    XCKN78 cap      14   14   {KICK N78}
-    XCKG34 cap      18   18   {G34 KICKB}
-    XCKX3  cap      14   14   {X3 KICKB}
+    XMRS  nfet      8    20   {IBS IBC VSS Y}
+    XSRC  pfet      1    0.5  {VRC PD VDD VDD}
+    XIBSC pfet      0.42 0.5  {IBS PDB VDD VDD}
+    XDETP pfet      0.42 1    {DET IBS VDD VDD}
+    XDETN nfet      0.42 1    {DET IBS VSS VSS}
+    XAIDP1 pfet     1    0.15 {AID1 DET VDD VDD}
+    XAIDP2 pfet     1    0.15 {AID AIDB AID1 VDD}
+    XAIDN1 nfet     0.42 0.15 {AID DET VSS VSS}
+    XAIDN2 nfet     0.42 0.15 {AID AIDB VSS VSS}
+    XAIDBP1 pfet    1    0.15 {AIDB1 PD VDD VDD}
+    XAIDBP2 pfet    1    0.15 {AIDB AID AIDB1 VDD}
+    XAIDBN1 nfet    0.42 0.15 {AIDB PD VSS VSS}
+    XAIDBN2 nfet    0.42 0.15 {AIDB AID VSS VSS}
+    XAIS  pfet      1    0.5  {AI AIDB VDD VDD}
+    XANS  pfet      1    0.5  {AN AIDB VDD VDD}
+    XA7S  pfet      1    0.5  {A7 AIDB VDD VDD}
+    XAGS  nfet      1    0.5  {AG AID VSS VSS}
+    XAXS  nfet      1    0.5  {AX AID VSS VSS}
+    XRAI  res       0.35 500  {AI IBC}
+    XRAN  res       0.35 2000 {AN NAB}
+    XRA7  res       0.35 3000 {A7 N78}
+    XRAG  res       0.35 2000 {G34 AG}
+    XRAX  res       0.35 4000 {X3 AX}
 }
 
 # rows from bottom to top, a "|" closes a deep n-well group and a "/" starts a new p-well island in it
 # A device named more than once is split into that many parallel units (a cap into a square array),
 # or a resistor into that many pieces in series.
+# MRS and the IBS sense inverter sit together at the right end of the pair row, and each aid
+# switch sits beside its resistor. Wiring on IBS delays the end of the start-up aid (about
+# 0.4 us for 90 fF), and X then overshoots at ff with slow passives.
 set rows {
-    {XM7 XM8 XM7C XM8C XM12 XM19S XM18 XM23 XM26 XM27 XM30 XM28 XM29 XM19 XS1 XS5 XS6 XS7}
-    {dnw XDMR1 XMR XM1 / XDM21 XM2 XM2 XDM22 / XM1 XMR XDM11 |}
-    {XM3 XM4 XM3 XM4 XM9 XM9C XM10 XM10C XM11}
-    {XM15 XM14 XM21 XM24 XM24 XM21 XM14 XM16 XM25 XM25 XM16 XS2 XS3 XS4}
-    {XRDL XRS3 XRS4 XRS3 XRS4 XR1 XR2 XR1 XR2 XRS7 XRS8 XRS7 XRS8 XRS9 XRS10 XRS9 XRS10 XRDR XRS11 XRC XRB}
-    {XCC XKP XKBP XKN XKBN XCKIBC XCKIBC XCKIBC XCKIBC XCKNAB XCKN78 XCKG34 XCKX3}
+    {XM7 XM8 XM7C XM8C XM12 XM19S XM18 XM23 XM26 XM27 XM30 XM28 XM29 XM19 XS1 XS4 XS5 XS6 XS7}
+    {dnw XDMR1 XMR XM1 / XDM21 XM2 XM2 XDM22 / XM1 XMR XMRS XDM11 | XIBSC XDETP XDETN}
+    {XM3 XM4 XM3 XM4 XM9 XM9C XM10 XM10C XM11 XCC}
+    {XSRC XM15 XM14 XM21 XM24 XM24 XM21 XM14 XM16 XM25 XM25 XM16 XS2 XS3 XAIDP1 XAIDP2 XAIDN1 XAIDN2 XAIDBP1 XAIDBP2 XAIDBN1 XAIDBN2}
+    {XRDL XRS3 XRS4 XRS3 XRS4 XR1 XR2 XR1 XR2 XRS7 XRS8 XRS7 XRS8 XRS9 XRS10 XRS9 XRS10 XRDR XRS11 XRC XRB XAIS XRAI XANS XRAN XAGS XRAG XA7S XRA7 XAXS XRAX}
 }
 
-set ports {VDD VSS IBC Y X XF ZP ZN PD PDB}
+set ports {VDD VSS IBC IBS Y X XF ZP ZN PD PDB}
 
 # resistor segments are about this long
 set segmentLength 100
@@ -292,10 +308,21 @@ foreach row $rows {
 
                 # gate: top contact bar
                 set gy [expr {$cy + $halfH - 0.775}]
-                paintAt metal1 $cx $gy 0.26 0.32
                 paintAt metal2 $cx $gy 0.26 0.32
                 paintAt via1 $cx $gy 0.26 0.26
-                terminal $rowIndex $n2 $cx $gy
+
+                # A channel under 0.43 um leaves no room for the gate drop between the drain and
+                # source drops, so the gate is taken out to the right on metal2. Its metal1 pad is
+                # then laid flat, because the upright one comes within 0.14 um of the drain and source.
+                set gx $cx
+                if {$l >= 0.43} {
+                    paintAt metal1 $cx $gy 0.26 0.32
+                } else {
+                    paintAt metal1 $cx $gy 0.32 0.26
+                    set gx [expr {$cx + $halfW + 0.5}]
+                    paintBox metal2 [expr {$cx - 0.13}] [expr {$gy - 0.16}] [expr {$gx + 0.07}] [expr {$gy + 0.16}]
+                }
+                terminal $rowIndex $n2 $gx $gy
 
                 # body: top ring, brought out to the left
                 set by [expr {$cy + $halfH - 0.265}]
