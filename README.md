@@ -51,12 +51,13 @@ The project adds two rows of its own. The conveyor's phase margin is held at bot
 
 ![Conveyor layout](doc/ccii_layout.png)
 
-`layout/ccii.tcl` draws the conveyor from the kit's Magic device generators, in hand-placed rows with hand-written wiring. It is 94,390 um2, and its extraction adds 3,228 fF of wiring capacitance (figures ccii.area_um2 and ccii.wiring_fF of `signoff run signoff/ccii.toml` on branch layout, commit 2d11e67). That run finds no DRC error in KLayout or Magic, matches the layout by LVS, and holds the phase-margin row on the extracted netlist at every corner (63.7 degrees worst, at slow with 20 pF).
+`layout/ccii.tcl` draws the conveyor from the kit's Magic device generators, in hand-placed rows with hand-written wiring. It is 127,157 um2, and its extraction adds 3,563 fF of wiring capacitance (figures ccii.area_um2 and ccii.wiring_fF of `signoff run signoff/ccii.toml` on branch layout2, commit 092d63e). That run finds no DRC error in KLayout or Magic, matches the layout by LVS, and holds the phase-margin row on the extracted netlist at every corner (62.0 degrees worst, at slow with 20 pF).
 
 | Structure | As drawn |
 |---|---|
 | MR, M1 and M2 | one row of fingers in the order MR M1 M2 M2 M1 MR about one centre, with dummies XDMR1 and XDM11 at its ends and XDM21 and XDM22 beside M2 |
-| wells of MR, M1 and M2 | three p-well islands inside one deep n-well on VDD, parted by n-well strips, the outer two on Y (MR and M1) and the middle one on XF (M2) |
+| wells of MR, M1 and M2 | three p-well islands inside one deep n-well on VDD, parted by n-well strips, the outer two on Y (MR, M1 and MRS) and the middle one on XF (M2) |
+| start-up aid | MRS as one finger between the right MR finger and XDM11, with XIBSC and the sense inverter just outside the deep n-well beside it to keep IBS short. The latch ends the row of the X and Z branches, and each aid switch sits beside its resistor at the end of the resistor row. |
 | M14, M21, M24 and cascodes M16, M25 | common-centroid fingers |
 | M3 and M4 | interdigitated, each finger in its own n-well |
 | RS3 and RS4, R1 and R2, RS7 and RS8, RS9 and RS10 | halves interleaved, with a dummy resistor at each end of the group |
