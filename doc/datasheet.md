@@ -19,7 +19,7 @@ The macro is the subcircuit `pitcap VDD VSS IB PD SENSE OUT` in `cells/pitcap.sp
 | SENSE | analog | sensor terminal, 2 to 20 pF to VSS |
 | OUT | digital output | square wave into 1 pF, low while SENSE charges |
 
-OUT rises when SENSE reaches the upper tap and falls when SENSE returns to the lower tap, and its duty cycle is about 48%. Periods are measured between rising edges of OUT.
+OUT rises when SENSE reaches the upper tap and falls when SENSE returns to the lower tap, and its duty cycle is about 48%. After power-down release OUT stays low until the wake timer ends (see Power-down and wake-up). Periods are measured between rising edges of OUT.
 
 ## Operating conditions
 
@@ -114,17 +114,23 @@ The period at 10 pF falls slightly as VDD rises, at every corner. The supply row
 
 ## Power-down and wake-up
 
-While PD is high, the divider is opened at the top, so every tap falls to VSS. Every bias is switched off, SENSE is tied to the lower tap and so held near 0 V, the latch is held in the charge state and OUT is low. IB still flows into its pin and returns to VSS. The supply current in power-down is 7.54 nA at fast, 1.3 V, 70 C (powerdown testbench, in the results above).
+While PD is high, the divider is opened at the top, so every tap falls to VSS. Every bias is switched off, SENSE is tied to the lower tap and so held near 0 V, the latch is held in the charge state and OUT is low. IB still flows into its pin and returns to VSS. The supply current in power-down is given by the powerdown_current row in the results above (fast, 1.3 V, 70 C).
 
-When PD falls, the bias and the conveyor settle, and Z+ charges SENSE from 0 V. The first rising edge of OUT comes when SENSE first reaches the upper tap, so the first full period already starts from there. The time from release to the first edge is not a period, so your counter should start on the first rising edge of OUT. At 10 pF the first edge comes 6.4 to 17.9 us after release, and the second full period is within 0.08% of the settled period (wakeup testbench, in the results above).
+When PD falls, the conveyor's start-up aid pushes its slow bias nodes until a copy of the input pair's bias diode shows that the pair bias has arrived, about 1 us after release at typical, and then switches itself off. The loop starts at once, but OUT is held low by a wake timer while the conveyor settles. The first rising edge of OUT comes at the end of the timer, or at the next rising edge of the latch after it if SENSE is still charging then.
+
+| Figure | Value | Source |
+|---|---|---|
+| wake timer, PD falling to READY | about 13 us at typical, 14 to 15 us at slow and fast_rc_high | wakeup testbench, 2 pF, where the first edge follows READY |
+| first edge at 10 pF | at most the timer plus half a period | wakeup testbench, first_edge and wake_first_edge rows |
+| shortest PD pulse simulated | 100 ns | wakeup testbench |
+
+A power-down pulse of any width entered while the loop runs restarts the aid and the timer, so the wake-up after it is that of a long power-down. The wakeup testbench releases PD at 5 us, then enters power-down for 100 ns, 4 us and 60 us while the loop runs, and judges the latest first edge and the worst second full period over the four releases, at 2 pF and at 10 pF (rows wake_first_edge, wake_second_period, wake_first_edge_2p and wake_second_period_2p in the results above). The first full period after the timer can be short, because OUT may rise at READY while SENSE discharges, so your counter should drop it and start on the second rising edge of OUT. Pulses shorter than 100 ns were not simulated, and you should not drive them.
 
 ![Wake-up after power-down release](wakeup.png)
 
-The plot shows PD, OUT, SENSE, X and the two taps after release at 5 us, at the typical corner, from the wakeup testbench of the run named in its title. X settles at 0.15 VDD before SENSE reaches the upper tap.
+The plot shows PD, OUT, SENSE, X and the two taps after release at 5 us, at the typical corner, from the wakeup testbench of the run named in its title. The loop runs from about 2 us after release, and OUT follows it once the timer ends.
 
-The conveyor's start-up kicks are still sized open loop (pending item startup_open_loop). They leave 2.1 us of margin on the first edge at slow, and 0.9 us at the crossing with low-resistance poly at slow (slow_rc_low, which is not a corner of the sign-off), in the crossings run at commit 3c1be8d. The first edge also grows with the sensor capacitance. The charge from 0 V to the upper tap takes 5 RX C, about 0.83 us/pF at typical, so at 20 pF the first edge should come about 8 us later than at 10 pF. The wakeup row is judged at 10 pF only, and no other capacitance was simulated.
-
-No testbench enters power-down while the oscillator runs. By the hand calculation of the design review, entry from the upper tap at 20 pF discharges SENSE through the lower part of the divider in about 24 us. This was not simulated.
+At 20 pF, which no row judges, the first ramp from 0 V to the upper tap takes about 17 us at typical, so the first edge can come later than 20 us at the slow corner. This was not simulated.
 
 ## Sensitivities
 
