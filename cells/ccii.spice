@@ -125,10 +125,12 @@ XRA7 A7 N78 VSS sky130_fd_pr__res_high_po w=0.35 l=3000
 
 * pull G34 and X3 down
 * Without the G34 pull the rising IBC lifts D1, D2 and G34 above VDD and the loads stay off.
+* 4 and 8 Mohm: with half these values X overshot to 0.52 V after the aid at ff, 70 C with res
+* high and cap low, and the loop took 10 us to recover.
 XAGS AG AIDP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XRAG G34 AG VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+XRAG G34 AG VSS sky130_fd_pr__res_high_po w=0.35 l=4000
 XAXS AX AIDP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XRAX X3 AX VSS sky130_fd_pr__res_high_po w=0.35 l=4000
+XRAX X3 AX VSS sky130_fd_pr__res_high_po w=0.35 l=8000
 
 * power-down clamps
 * L=0.5 for low off leakage at the fast corner

@@ -85,8 +85,8 @@ set devices {
     XRAI  res       0.35 500  {AI IBC}
     XRAN  res       0.35 2000 {AN NAB}
     XRA7  res       0.35 3000 {A7 N78}
-    XRAG  res       0.35 2000 {G34 AG}
-    XRAX  res       0.35 4000 {X3 AX}
+    XRAG  res       0.35  4000 {G34 AG}
+    XRAX  res       0.35  8000 {X3 AX}
 }
 
 # rows from bottom to top, a "|" closes a deep n-well group and a "/" starts a new p-well island in it
