@@ -11,11 +11,11 @@
 .subckt pitcap VDD VSS IB PD SENSE OUT
 
 * references and bias
-xbias VDD VSS IB PD pdb ibc ibs vbn bias
+xbias VDD VSS IB pdi pdb ibc ibs vbn bias
 xdivider VDD VSS pdb y vl vh divider
 
 * conveyor, feedback input tied to X here so a bench can break it
-xccii VDD VSS ibc ibs y x x zp zn PD pdb ccii
+xccii VDD VSS ibc ibs y x x zp zn pdi pdb ccii
 xrx x VSS rx
 
 * conveyor well junctions, which Magic does not extract
@@ -26,12 +26,12 @@ xdwellxf x VDD sky130_fd_pr__diode_pw2nd_05v5 area=1702.8 perim=237.0 rs_int=0
 xddnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=5360.8 perim=608.2
 
 * window comparators
-xcomplo VDD VSS vbn vl SENSE lo PD pdb comparator
-xcomphi VDD VSS vbn SENSE vh hi PD pdb comparator
+xcomplo VDD VSS vbn vl SENSE lo pdi pdb comparator
+xcomphi VDD VSS vbn SENSE vh hi pdi pdb comparator
 
 * wake timer, latch, power-down logic and output buffer
-xwake VDD VSS vbn PD pdb ready wake
-xcontrol VDD VSS PD ready lo hi chg chgb clamp pdb OUT control
+xwake VDD VSS vbn PD pdi pdb ready wake
+xcontrol VDD VSS pdi ready lo hi chg chgb clamp pdb OUT control
 xsteer VDD VSS zp zn SENSE vl chg chgb clamp steer
 
 * estimated wire loads, 8 fF each on the long nets

@@ -1,5 +1,22 @@
 * wake
-.subckt wake VDD VSS VBN PD PDB READY
+.subckt wake VDD VSS VBN PD PDI PDB READY
+
+* stretch PD to at least about 0.7 us
+* A short pulse would leave the conveyor half reset, a state its start-up aid cannot read, so
+* every block sees PDI, which lasts the pulse plus the discharge of CSTRETCH through RSTRETCH.
+* Nothing conducts in power-down, where the discharge switch is off.
+XPDRP PDRAWB PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPDRN PDRAWB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSTRP STRETCH PDRAWB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTRN STRETCH PDRAWB STRD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRSTRETCH STRD VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XCSTRETCH STRETCH VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XSTRBP STRETCHB STRETCH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSTRBN STRETCHB STRETCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPDIP1 PDI PDRAWB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDIP2 PDI STRETCHB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDIN1 PDI PDRAWB PDIMID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDIN2 PDIMID STRETCHB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * precharge the timer in power-down
 * W=2 L=0.15 recharges it within a 100 ns power-down pulse
