@@ -1,7 +1,7 @@
 * wake
 .subckt wake VDD VSS VBN PD PDI PDB READY
 
-* stretch PD to at least about 0.7 us
+* stretch PD by about 1 us
 * A short pulse would leave the conveyor half reset, a state its start-up aid cannot read, so
 * every block sees PDI, which lasts the pulse plus the discharge of CSTRETCH through RSTRETCH.
 * Nothing conducts in power-down, where the discharge switch is off.

@@ -7,7 +7,9 @@ added case 8. Cases 9 and 10 come from a review of a later change, the
 comparator's resistor-loaded preamplifier, by a reviewer with no part in it, who
 ran short simulations. Cases W1 to W4 come from runs of the landed first phase
 outside the sign-off, with the schematic conveyor (S) and its extraction (E).
-Cases R1 to R5 come from a review of the second-phase plan by a reviewer with no
+Cases V1 to V4 come from a review of the start-up aid and wake timer by a reviewer
+with no part in them, who ran short simulations. Cases R1 to R5 come from a review
+of the second-phase plan by a reviewer with no
 part in it, who worked them by hand. This table keeps each failing case, what was done about it,
 and the bench or run that now covers it. Figures are from the schematic, from
 ``signoff run`` on both configurations at commit e5155c7, unless a row says
@@ -168,8 +170,10 @@ otherwise. A case that no run covers yet says so.
      - Typical, a 100 ns PD pulse while running: the next two periods were
        +5.8% and +3.5% (S), +36% and +27% (E) long.
      - serious
-     - As W2. The timer's precharge device refills it within 100 ns. PD is
-       not filtered, and pulses shorter than 100 ns were not simulated.
+     - As W2. PD is stretched by about 1 us inside the macro, so a short
+       pulse resets the conveyor as fully as a long one, and the timer's
+       precharge device refills it within the pulse. Pulses shorter than
+       100 ns were not simulated.
      - the same rows, 100 ns pulse
    * - W4
      - Typical, 2 pF: the second full period was -4.3% (S) and +2.4% (E)
@@ -211,3 +215,37 @@ otherwise. A case that no run covers yet says so.
      - minor
      - The channel register loads CH while PD is high.
      - not built yet (pending item reference_channel)
+   * - V1
+     - The drawn conveyor still held the kick capacitors and had no IBS pin,
+       so no whole-oscillator bench could extract it.
+     - serious
+     - The conveyor was redrawn with the aid, MRS in the Y p-well beside MR,
+       and a short IBS route (94 fF of wiring on IBS had made the aid end
+       0.5 us late).
+     - ccii sign-off (DRC, LVS and phase margin on the extraction) in CI
+   * - V2
+     - ff, 1.3 V, 70 C with res high and cap low (a crossing), 2 pF: second
+       period 8.0% off, because the G34 and X3 pulls overshot X to 0.52 V.
+       Two of eight mismatch dies at fast_rc_high gave -4.4% and -8.1%.
+     - serious
+     - G34 and X3 pulls halved (4 and 8 Mohm).
+     - private runs with the schematic conveyor: 0.36% at that crossing and
+       0.07% on both dies (conveyor start-up aid note); wake rows at every
+       corner and the crossings run
+   * - V3
+     - The supply ramped from 0 V with PD held low sets neither the aid nor
+       the timer, so OUT shows the conveyor's start-up (typical, 10 pF:
+       periods +86%, -1.4%).
+     - minor
+     - None in the circuit yet. The datasheet requires PD high while the
+       supply ramps.
+     - not covered by a row (pending item power_up_pd_low)
+   * - V4
+     - OUT = QB and READY is asynchronous, so READY rising a few ns before QB
+       falls gives a runt pulse on OUT (3 ns, 0.93 V peak at 10.93 pF,
+       typical).
+     - minor
+     - None. An enable that waits for a charge ramp delays the first edge by
+       up to a period, which left under 1 us of margin at fast_rc_high. The
+       datasheet tells you to drop the first period.
+     - not covered by a row (pending item out_first_edge_runt)

@@ -53,7 +53,7 @@ The project adds rows of its own. The conveyor's phase margin is held at both en
 | SENSE | analog | sensor terminal, 2 to 20 pF to VSS |
 | OUT | digital out | square wave into 1 pF; low while SENSE charges |
 
-With PD high the divider is opened, every bias is off, SENSE is tied to the lower tap (then at VSS) and OUT is low. IB still flows into its pin. When PD falls, the conveyor's start-up aid pushes its slow bias nodes until a copy of its input-pair bias diode shows that the bias has arrived, and the loop starts to run at once. A wake timer of about 13 us (one 50 nA bias unit discharging 0.8 pF) holds OUT low meanwhile, so that the periods that still carry the conveyor's settling never reach OUT. The first rising edge of OUT comes at the end of the timer or at the next rising edge of the latch after it, and the first full period starts there. A power-down pulse of any width restarts the aid and the timer. Periods are measured between rising edges of OUT.
+With PD high the divider is opened, every bias is off, SENSE is tied to the lower tap (then at VSS) and OUT is low. IB still flows into its pin. Inside the macro PD is stretched by about 1 us, so that a short pulse resets the conveyor as fully as a long one, and PD must be high while the supply ramps. When it falls, the conveyor's start-up aid pushes its slow bias nodes until a copy of its input-pair bias diode shows that the bias has arrived, and the loop starts to run at once. A wake timer of about 13 us (one 50 nA bias unit discharging 0.8 pF) holds OUT low meanwhile, so that the periods that still carry the conveyor's settling never reach OUT. The first rising edge of OUT comes at the end of the timer or at the next rising edge of the latch after it, and the first full period starts there. A power-down pulse of 100 ns or longer restarts the aid and the timer. Periods are measured between rising edges of OUT.
 
 ## Conveyor layout
 

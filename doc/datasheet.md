@@ -116,15 +116,17 @@ The period at 10 pF falls slightly as VDD rises, at every corner. The supply row
 
 While PD is high, the divider is opened at the top, so every tap falls to VSS. Every bias is switched off, SENSE is tied to the lower tap and so held near 0 V, the latch is held in the charge state and OUT is low. IB still flows into its pin and returns to VSS. The supply current in power-down is given by the powerdown_current row in the results above (fast, 1.3 V, 70 C).
 
-When PD falls, the conveyor's start-up aid pushes its slow bias nodes until a copy of the input pair's bias diode shows that the pair bias has arrived, about 1 us after release at typical, and then switches itself off. The loop starts at once, but OUT is held low by a wake timer while the conveyor settles. The first rising edge of OUT comes at the end of the timer, or at the next rising edge of the latch after it if SENSE is still charging then.
+PD is stretched inside the macro by 0.93 us at typical and 1.63 us at slow (private runs with the schematic), so every block sees a power-down at least that long and a short pulse resets the conveyor as fully as a long one. You must hold PD high while the supply ramps, because nothing else sets the start-up aid and the wake timer at power-up.
+
+When the stretched PD falls, the conveyor's start-up aid pushes its slow bias nodes until a copy of the input pair's bias diode shows that the pair bias has arrived, about 1 us after release at typical, and then switches itself off. The loop starts at once, but OUT is held low by a wake timer while the conveyor settles. The first rising edge of OUT comes at the end of the timer, or at the next rising edge of the latch after it if SENSE is still charging then.
 
 | Figure | Value | Source |
 |---|---|---|
-| wake timer, PD falling to READY | about 13 us at typical, 14 to 15 us at slow and fast_rc_high | wakeup testbench, 2 pF, where the first edge follows READY |
-| first edge at 10 pF | at most the timer plus half a period | wakeup testbench, first_edge and wake_first_edge rows |
+| PD falling to READY | about 14 us at typical, 15 to 16 us at slow and fast_rc_high | wakeup testbench at 2 pF, where the first edge follows READY, extracted conveyor |
+| first edge at 10 pF | at most READY plus half a period, 19.2 us worst at fast_rc_high | wakeup testbench, first_edge and wake_first_edge rows |
 | shortest PD pulse simulated | 100 ns | wakeup testbench |
 
-A power-down pulse of any width entered while the loop runs restarts the aid and the timer, so the wake-up after it is that of a long power-down. The wakeup testbench releases PD at 5 us, then enters power-down for 100 ns, 4 us and 60 us while the loop runs, and judges the latest first edge and the worst second full period over the four releases, at 2 pF and at 10 pF (rows wake_first_edge, wake_second_period, wake_first_edge_2p and wake_second_period_2p in the results above). The first full period after the timer can be short, because OUT may rise at READY while SENSE discharges, so your counter should drop it and start on the second rising edge of OUT. Pulses shorter than 100 ns were not simulated, and you should not drive them.
+A power-down pulse of any width entered while the loop runs restarts the aid and the timer, so the wake-up after it is that of a long power-down. The wakeup testbench releases PD at 5 us, then enters power-down for 100 ns, 4 us and 60 us while the loop runs, and judges the latest first edge and the worst second full period over the four releases, at 2 pF and at 10 pF (rows wake_first_edge, wake_second_period, wake_first_edge_2p and wake_second_period_2p in the results above). The first full period after the timer can be short, because OUT may rise at READY while SENSE discharges, and if READY rises a few nanoseconds before the latch falls, OUT gives a runt pulse (pending item out_first_edge_runt). Your counter should drop the first period and start on the second rising edge of OUT. The first edge at fast_rc_high leaves under 1 us of margin to the 20 us limit, because the timer grows with the MIM corner while the period grows with RX. Pulses shorter than 100 ns were not simulated, and you should not drive them.
 
 ![Wake-up after power-down release](wakeup.png)
 

@@ -25,7 +25,7 @@ Four changes, all in the schematic, and the drawn conveyor follows the first two
 
 1. **An aid that ends on its bias.** A latch AID is set by PD. While AID and PDB are high, resistor-limited currents push IBC (about 1.4 uA), NAB and N78 up, and pull G34 and X3 down. MRS, an 8/20 copy of MR in the same p-well, compares IBC with a 50 nA sense leg from the bias block. At the final IBC it would carry 80 nA, so it trips about 15 mV before IBC arrives, and the latch clears AID. The resistor sizes set only how fast each node moves. When the aid ends, it ends on the sensed bias. AID is gated with PDB, because the pushed nodes sit on their clamps in power-down. An ungated first version drew 4.99 uA there.
 2. **VC rests at VSS.** The RC branch of the cascode bias opens in power-down and VC is clamped to VSS, so the cascodes conduct from release.
-3. **A stretched power-down.** Every block sees PDI, which is PD stretched by the discharge of a 0.45 pF MIM through 1 Mohm, about 0.7 us at typical and 1.1 us at slow. The discharge switch is off in power-down, so the stretch draws nothing there.
+3. **A stretched power-down.** Every block sees PDI, which is PD stretched by the discharge of a 0.45 pF MIM through 1 Mohm, 0.93 us at typical, 1.63 us at slow and 0.92 us at fast_rc_high (private runs of the macro with the schematic conveyor). The discharge switch is off in power-down, so the stretch draws nothing there.
 4. **A wake timer on OUT.** The loop runs from release, but OUT is held low until READY. A 0.8 pF MIM is precharged in power-down and discharged by one 50 nA VBN unit (about 13 us at typical, 14 to 15 us at slow and fast_rc_high). OUT = QB and READY, so the first OUT edge comes at READY or at the next latch edge after it. The periods that carry the conveyor's settling never reach OUT. Any PD pulse of 100 ns or more recharges the timer and sets AID again.
 
 Without the G34 pull, the rising IBC lifted D1, D2 and G34 about 0.15 V above VDD and the loads stayed off. Without the X3 and N78 pushes, X stayed near 0 V for over 20 us. With an X3 pull alone and AID cleared on a copy of M14, AID ended 0.5 us after release, long before IBC, and the loop then stalled with D1 and D2 near VDD.
@@ -35,7 +35,7 @@ Without the G34 pull, the rising IBC lifted D1, D2 and G34 about 0.15 V above VD
 Three more failures were met after the first cut above, and each was mended:
 
 - **Overshoot after the aid.** A review run of the whole macro at ff, 1.3 V, 70 C with res high and cap low (a crossing), 2 pF, gave 8.0% on the second period, and two of eight fixed-seed mismatch dies at fast_rc_high gave -4.4% and -8.1%. The G34 and X3 pulls had moved those nodes far past their final values by the time the aid ended, X overshot to 0.52 V, and the loop took about 10 us to recover. Halving both pulls (4 and 8 Mohm) took the crossing to 0.36% and both dies to 0.07% (private wakeup runs with the schematic conveyor, 2 ns steps). A weaker IBC push with the halved pulls failed the same crossing at -5.4%, because the aid then lasted longer.
-- **A 100 ns pulse on the extraction.** With the drawn conveyor the 100 ns pulse gave 1.08% at 10 pF and 17.9% at 2 pF at slow (signoff sim, wakeup bench, extracted conveyor), while the 4 us pulse gave 0.19 and 0.49%. The pulse left the conveyor half reset, a state the aid does not read, since it only asks whether IBC has arrived. Stretching PD to PDI fixed it. A stretch near 6 us (4 Mohm and 1 pF) pushed the first edge at 2 pF to 19.3 us at typical, and one near 1.5 us with a shorter timer gave 1.24% after the first release at 2 pF at slow, so the stretch was cut to about 0.7 us and the timer kept at 13 us.
+- **A 100 ns pulse on the extraction.** With the drawn conveyor the 100 ns pulse gave 1.08% at 10 pF and 17.9% at 2 pF at slow (signoff sim, wakeup bench, extracted conveyor), while the 4 us pulse gave 0.19 and 0.49%. The pulse left the conveyor half reset, a state the aid does not read, since it only asks whether IBC has arrived. Stretching PD to PDI fixed it. A stretch near 6 us (4 Mohm and 1 pF) pushed the first edge at 2 pF to 19.3 us at typical, and one near 1.5 us with a shorter timer gave 1.24% after the first release at 2 pF at slow, so the stretch was cut to about 1 us and the timer kept at its 0.8 pF.
 - **Power-down current.** The first aid was not gated with PDB, and drew 4.99 uA in power-down.
 
 ## Figures
