@@ -88,3 +88,18 @@ The divider draws up to 0.584 uA with low-resistance poly, over its 0.5 uA budge
 ## Listed misses
 
 Two block targets miss at the crossings, and both stay in the pending list under crossings: the divider current with low-resistance poly (0.584 uA against a 0.5 uA budget) and the Z+ ratio shift at slow_rc_low (-0.285% against the 0.15% stretch row). No row of the specification misses at any crossing in this run.
+
+## With the start-up aid and the wake timer
+
+The kicks were replaced by a start-up aid that ends on the sensed pair bias, PD is stretched by about 1 us, and a wake timer holds OUT low for about 13 us (conveyor start-up aid note). `BENCHES="wakeup ccii loop osc" JOBS=6 bash sweeps/crossings.sh` on the tree of commit 915c825 gave the table below, with the extracted conveyor in every bench and no mismatch. The aid's end and the 1% settle time of X come from the ccii bench, which drives PD directly, the phase margin is the worst of 2 and 20 pF at 1.1 and 1.3 V (phase_margin_supply), and the wake figures are the worst over the first release and the 100 ns, 4 us and 60 us pulses.
+
+| Crossing | aid ends | X within 1% | phase margin | first edge, 10 pF | second period, 10 pF | first edge, 2 pF | second period, 2 pF |
+|---|---|---|---|---|---|---|---|
+| slow, 1.1 V | 1.69 us | 16.5 us | 64.8 deg | 16.14 us | 0.160% | 16.83 us | 0.296% |
+| slow, 1.3 V | 1.16 us | 14.8 us | 62.8 deg | 19.69 us | 0.038% | 16.93 us | 0.383% |
+| fast, 1.1 V | 1.12 us | 13.1 us | 69.1 deg | 13.85 us | 0.047% | 11.94 us | 1.013% |
+| slow_rc_low | 1.56 us | 13.4 us | 63.8 deg | 14.77 us | 0.350% | 12.88 us | 0.685% |
+| fast_rc_high | 1.12 us | 14.6 us | 65.2 deg | 19.18 us | 0.110% | 16.39 us | 0.327% |
+| typical_rc_low | 1.03 us | 12.2 us | 65.1 deg | 14.24 us | 0.191% | 12.43 us | 0.211% |
+| typical_rc_high | 1.27 us | 15.2 us | 63.7 deg | 15.28 us | 0.110% | 15.95 us | 0.331% |
+At ff, 1.1 V, 70 C the second period at 2 pF misses the 1% of its project row by 0.013 points, because the timer ends earliest at the low supply (pending item wake_fast_low_supply). At ss, 1.3 V, 0 C the first edge at 10 pF is 19.69 us, the thinnest margin to the 20 us row, because the timer ends latest at the high supply. The osc bench met the period row at every crossing, and the only other miss is the older stretch target ccii_ratio_zp at slow_rc_low (-0.218%).
