@@ -55,4 +55,4 @@ These are schematic figures. The power-down current at fast is 10.1 nA after the
 
 - The first edge is set by the timer at small capacitance. At 10 pF it is at most the timer plus half a period, 17.4 us at slow. At 20 pF, which no row judges, the first ramp from 0 V to the upper tap takes about 17 us at typical, and the first edge can come up to half a period after the timer, so it can exceed 20 us at slow. This was not simulated.
 - The first full period after the timer can be short, because OUT may rise at READY in the middle of a discharge. Your counter should drop the first period.
-- The timer follows VDD (the discharge ends at the inverter threshold, near VDD/2) and the MIM's corner, about 13 us at typical and up to 15 us at the slow and fast_rc_high corners.
+- The timer follows VDD (the discharge ends at the inverter threshold, near VDD/2) and the MIM's corner. In the crossings run it left 1.013% on the second period at 2 pF at ff, 1.1 V, 70 C, where it ends earliest, and a first edge of 19.69 us at 10 pF at ss, 1.3 V, 0 C, where it ends latest (pending item wake_fast_low_supply). A first inverter with a strong PMOS and an L=4 NMOS, so that the timer would discharge a swing that does not follow VDD, was tried with a 1.06 pF timer. It lengthened the timer by about 20% at every supply, the first edge at 10 pF missed 20 us at slow (20.93 us), and it was not kept. A timer that follows RX, which sets the period, is the next step.
