@@ -130,7 +130,8 @@ otherwise. A case that no run covers yet says so.
        the N78 and X3 kicks went from 10 and 12 um to 14 um, because the
        wiring shrank them and the first edge at slow read 22.05 us; one more
        micrometre on either takes this crossing's second-period error to
-       0.37 to 0.60% (listed as open, startup_open_loop).
+       0.37 to 0.60%. The kicks were later replaced by a start-up aid that
+       ends on the sensed pair bias (case W1).
      - wakeup row at the project corner fast_rc_high: first edge 8.19 us,
        second period 0.048%, X peak 167%; first edge at slow 17.86 us
        (signoff sim, extracted conveyor, commit 3c1be8d; crossings note)
@@ -155,9 +156,9 @@ otherwise. A case that no run covers yet says so.
        a copy of MR in its p-well shows that the pair bias has arrived, and a
        wake timer holds OUT low for about 13 us while the loop settles
        (conveyor start-up aid note).
-     - first_edge, second_period and the wake rows at fast_rc_high, run on the
-       extraction in CI and with ``signoff sim --schematic`` (figures in that
-       note)
+     - first_edge and second_period rows at fast_rc_high: 18.66 us and 0.088%
+       extracted (CI run of commit aed083b), 18.52 us and 0.056% on the
+       schematic (``signoff sim --schematic``, same tree)
    * - W2
      - Typical, PD raised for 4 us while running: the first two full periods
        after release were -3.0% and +3.5% (S), +24.7% and +1.9% (E) off.
@@ -165,7 +166,9 @@ otherwise. A case that no run covers yet says so.
      - Any PD pulse sets the aid again and recharges the timer, so every
        release starts as from a long power-down.
      - wake_first_edge and wake_second_period rows (wakeup bench, pulses of
-       100 ns, 4 us and 60 us while running) at every corner
+       100 ns, 4 us and 60 us while running) at every corner: at typical the
+       4 us pulse gives 0.091% extracted and 0.021% on the schematic (CI run
+       of commit aed083b and ``signoff sim --schematic``)
    * - W3
      - Typical, a 100 ns PD pulse while running: the next two periods were
        +5.8% and +3.5% (S), +36% and +27% (E) long.
@@ -174,14 +177,17 @@ otherwise. A case that no run covers yet says so.
        pulse resets the conveyor as fully as a long one, and the timer's
        precharge device refills it within the pulse. Pulses shorter than
        100 ns were not simulated.
-     - the same rows, 100 ns pulse
+     - the same rows, 100 ns pulse: 0.035% extracted and 0.003% on the
+       schematic at typical, 10 pF
    * - W4
      - Typical, 2 pF: the second full period was -4.3% (S) and +2.4% (E)
        off, because the bias was still settling during the first short
        periods.
      - serious
      - The wake timer keeps those periods off OUT.
-     - wake_first_edge_2p and wake_second_period_2p rows at every corner
+     - wake_first_edge_2p and wake_second_period_2p rows at every corner:
+       0.18 to 0.33% extracted (CI run of commit aed083b); first release at
+       typical 0.150% extracted, 0.132% on the schematic
    * - R1
      - A chopper that swaps only the bodies and drains of M1 and M2 cancels
        neither the loads' nor the second stage's offset.
