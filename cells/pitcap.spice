@@ -19,7 +19,7 @@ xccii VDD VSS ibc ibs y x x zp zn pdi pdb ccii
 xrx x VSS rx
 
 * conveyor well junctions, which Magic does not extract
-* Two p-well islands on Y (MR, M1) and one on XF (M2), all in one deep n-well on VDD.
+* Two p-well islands on Y (MR, M1, MRS) and one on XF (M2), all in one deep n-well on VDD.
 * rs_int=0 because the default series resistance makes the diode current numerically noisy.
 xdwelly y VDD sky130_fd_pr__diode_pw2nd_05v5 area=2988.0 perim=424.1 rs_int=0
 xdwellxf x VDD sky130_fd_pr__diode_pw2nd_05v5 area=1702.8 perim=237.0 rs_int=0
@@ -29,7 +29,7 @@ xddnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=5360.8 perim=608.
 xcomplo VDD VSS vbn vl SENSE lo pdi pdb comparator
 xcomphi VDD VSS vbn SENSE vh hi pdi pdb comparator
 
-* wake timer, latch, power-down logic and output buffer
+* power-down stretch and wake timer, latch, power-down logic and output buffer
 xwake VDD VSS vbn PD pdi pdb ready wake
 xcontrol VDD VSS pdi ready lo hi chg chgb clamp pdb OUT control
 xsteer VDD VSS zp zn SENSE vl chg chgb clamp steer
@@ -40,4 +40,6 @@ xwvl vl VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xwvh vh VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xwzp zp VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xwzn zn VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwibs ibs VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xwpdi pdi VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends
