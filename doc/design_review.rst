@@ -156,9 +156,9 @@ otherwise. A case that no run covers yet says so.
        a copy of MR in its p-well shows that the pair bias has arrived, and a
        wake timer holds OUT low for about 13 us while the loop settles
        (conveyor start-up aid note).
-     - first_edge and second_period rows at fast_rc_high: 18.66 us and 0.088%
-       extracted (CI run of commit aed083b), 18.52 us and 0.056% on the
-       schematic (``signoff sim --schematic``, same tree)
+     - first_edge and second_period rows at fast_rc_high: 18.48 us and 0.038%
+       extracted (CI run of commit 82b0f51), 18.52 us and 0.056% on the
+       schematic (``signoff sim --schematic``, tree of commit aed083b)
    * - W2
      - Typical, PD raised for 4 us while running: the first two full periods
        after release were -3.0% and +3.5% (S), +24.7% and +1.9% (E) off.
@@ -167,8 +167,8 @@ otherwise. A case that no run covers yet says so.
        release starts as from a long power-down.
      - wake_first_edge and wake_second_period rows (wakeup bench, pulses of
        100 ns, 4 us and 60 us while running) at every corner: at typical the
-       4 us pulse gives 0.091% extracted and 0.021% on the schematic (CI run
-       of commit aed083b and ``signoff sim --schematic``)
+       4 us pulse gives 0.122% extracted and 0.021% on the schematic (CI run
+       of commit 82b0f51 and ``signoff sim --schematic``)
    * - W3
      - Typical, a 100 ns PD pulse while running: the next two periods were
        +5.8% and +3.5% (S), +36% and +27% (E) long.
@@ -177,7 +177,7 @@ otherwise. A case that no run covers yet says so.
        pulse resets the conveyor as fully as a long one, and the timer's
        precharge device refills it within the pulse. Pulses shorter than
        100 ns were not simulated.
-     - the same rows, 100 ns pulse: 0.035% extracted and 0.003% on the
+     - the same rows, 100 ns pulse: 0.020% extracted and 0.003% on the
        schematic at typical, 10 pF
    * - W4
      - Typical, 2 pF: the second full period was -4.3% (S) and +2.4% (E)
@@ -186,8 +186,8 @@ otherwise. A case that no run covers yet says so.
      - serious
      - The wake timer keeps those periods off OUT.
      - wake_first_edge_2p and wake_second_period_2p rows at every corner:
-       0.18 to 0.33% extracted (CI run of commit aed083b); first release at
-       typical 0.150% extracted, 0.132% on the schematic
+       0.21 to 0.53% extracted (CI run of commit 82b0f51); first release at
+       typical 0.319% extracted, 0.132% on the schematic
    * - R1
      - A chopper that swaps only the bodies and drains of M1 and M2 cancels
        neither the loads' nor the second stage's offset.

@@ -40,30 +40,30 @@ Three more failures were met after the first cut above, and each was mended:
 
 ## Figures
 
-The wakeup bench releases PD at 5 us and then enters power-down for 100 ns, 4 us and 60 us while the loop runs. It prints the first edge and the second full period after each release against the settled period at the end of the run. The rows take the worst of the four releases. In the CI run of commit aed083b (extracted conveyor, clean clone):
+The wakeup bench releases PD at 5 us and then enters power-down for 100 ns, 4 us and 60 us while the loop runs. It prints the first edge and the second full period after each release against the settled period at the end of the run. The rows take the worst of the four releases. In the CI run of commit 82b0f51 (extracted conveyor, clean clone):
 
 | Corner | first edge, 10 pF | second period, 10 pF | first edge, 2 pF | second period, 2 pF |
 |---|---|---|---|---|
-| typical | 16.72 us | 0.123% | 14.47 us | 0.272% |
-| slow | 16.14 us | 0.160% | 16.83 us | 0.296% |
-| fast | 14.85 us | 0.085% | 12.96 us | 0.177% |
-| fast_rc_high | 19.18 us | 0.110% | 16.39 us | 0.327% |
+| typical | 16.78 us | 0.122% | 14.47 us | 0.380% |
+| slow | 16.14 us | 0.172% | 16.84 us | 0.333% |
+| fast | 14.76 us | 0.110% | 12.91 us | 0.209% |
+| fast_rc_high | 18.83 us | 0.038% | 16.36 us | 0.526% |
 
-The same tree with the schematic conveyor (`signoff sim signoff/pitcap.toml wakeup --corner NAME --samples 0 --schematic`):
+The tree of commit aed083b, before the estimated wire loads on IBS and PDI were added, with the schematic conveyor (`signoff sim signoff/pitcap.toml wakeup --corner NAME --samples 0 --schematic`):
 
 | Corner | first edge, 10 pF | second period, 10 pF | first edge, 2 pF | second period, 2 pF |
 |---|---|---|---|---|
 | typical | 16.63 us | 0.021% | 14.26 us | 0.204% |
 | fast_rc_high | 18.79 us | 0.074% | 16.35 us | 0.090% |
 
-The cases that opened this work, after the fix, from the same runs (S schematic, E extracted):
+The cases that opened this work, after the fix, from the same runs (S schematic, E extracted, CI run of commit 82b0f51):
 
 | Case | Before | After |
 |---|---|---|
-| W1, fast_rc_high, 10 pF, first release | first edge 2.96 us, second period +16.8% (S) | first edge 18.52 us (S), 18.66 us (E); second period 0.056% (S), 0.088% (E) |
-| W2, typical, 4 us PD while running, 10 pF | -3.0% and +3.5% (S), +24.7% and +1.9% (E) on the first two periods | second period 0.021% (S), 0.091% (E) |
-| W3, typical, 100 ns PD while running, 10 pF | +5.8% and +3.5% (S), +36% and +27% (E) | second period 0.003% (S), 0.035% (E) |
-| W4, typical, 2 pF, first release | second period -4.3% (S), +2.4% (E) | second period 0.132% (S), 0.150% (E) |
+| W1, fast_rc_high, 10 pF, first release | first edge 2.96 us, second period +16.8% (S) | first edge 18.52 us (S), 18.48 us (E); second period 0.056% (S), 0.038% (E) |
+| W2, typical, 4 us PD while running, 10 pF | -3.0% and +3.5% (S), +24.7% and +1.9% (E) on the first two periods | second period 0.021% (S), 0.122% (E) |
+| W3, typical, 100 ns PD while running, 10 pF | +5.8% and +3.5% (S), +36% and +27% (E) | second period 0.003% (S), 0.020% (E) |
+| W4, typical, 2 pF, first release | second period -4.3% (S), +2.4% (E) | second period 0.132% (S), 0.319% (E) |
 
 Before the fix the first full period was judged as well; now the first period after the timer is not a row, because OUT may rise at READY in the middle of a discharge. The extracted figures for each release stand in the wakeup bench's run.log of that run. The power-down current at fast is 16.6 nA and the power at typical 9.47 uW (CI run). The ccii bench at typical, over 10 fixed-seed mismatch samples with the schematic conveyor, ended the aid 0.97 to 0.99 us after release in every sample (`signoff sim signoff/pitcap.toml ccii --corner typical --samples 10 --schematic`, at commit e5be685, before the pulls were halved). The crossings note gives the aid's end, X's settle time and the wake rows at the seven crossings.
 
