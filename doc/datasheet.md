@@ -134,7 +134,7 @@ A power-down pulse of 100 ns or longer entered while the loop runs restarts the 
 
 ![Wake-up after power-down release](wakeup.png)
 
-The plot shows PD, OUT, SENSE, X and the two taps after release at 5 us, at the typical corner, from the wakeup testbench of the run named in its title. The loop runs from about 2 us after release, and OUT follows it once the timer ends.
+The plot shows PD, OUT, SENSE, X and the two taps after release at 5 us, at the typical corner, from the wakeup testbench of the run named in its title. The loop runs from about 2 us after release, X overshoots to about 0.28 V some 6 us after release while the conveyor settles, and OUT follows the loop once the timer ends.
 
 At 20 pF, which no row judges, the first ramp from 0 V to the upper tap takes about 17 us at typical, so the first edge can come later than 20 us at the slow corner. This was not simulated.
 
