@@ -83,8 +83,8 @@ XM30 ZN T P2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd
 
 * start-up aid
 * AID is set by PD and cleared once MRS, an 8/20 copy of MR in the same p-well, sinks more than
-* the 50 nA sense leg of the bias block. That happens about 15 mV before IBC arrives, because
-* MRS carries 80 nA there. While AID is high, resistor-limited currents pull IBC, NAB and N78 up
+* the 50 nA sense leg of the bias block. By sizing that happens short of the final IBC, where
+* MRS would carry 80 nA. While AID is high, resistor-limited currents pull IBC, NAB and N78 up
 * and G34 and X3 down. Their size sets only the slew; AID ends on the sensed bias, not on a time.
 XMRS IBS IBC VSS Y sky130_fd_pr__nfet_01v8 w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XIBSC IBS PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
