@@ -30,7 +30,7 @@ xcomplo VDD VSS vbn vl SENSE lo pdi pdb comparator
 xcomphi VDD VSS vbn SENSE vh hi pdi pdb comparator
 
 * power-down stretch and wake timer, latch, power-down logic and output buffer
-xwake VDD VSS vbn PD pdi pdb ready wake
+xwake VDD VSS vbn PD VSS pdi pdb ready wake
 xcontrol VDD VSS pdi ready lo hi chg chgb clamp pdb OUT control
 xsteer VDD VSS zp zn SENSE vl chg chgb clamp steer
 
