@@ -3,6 +3,7 @@
 .include ../cells/divider.spice
 .include ../cells/ccii.spice
 .include ../cells/rx.spice
+.include ../cells/ccii_wells.spice
 .param vdd=1.2
 
 * supplies, conveyor current through its own source
@@ -22,12 +23,13 @@ rpdb pdbdrive pdb 1k
 xbias vdd 0 ib pd pdb ibc ibs vbn bias
 xdivider vdd 0 pdb ytap vl vh divider
 
-* conveyor with RX on X, XF tied to X through a probe
+* conveyor and its well junctions, RX on X, XF tied to X through a probe
 vy ytap y 0
 xdut vddc 0 ibc ibs y x xf zp zn pd pdb ccii
 vxf x xf 0
 vrx x xr 0
 xrx xr 0 rx
+xwells vddc 0 y xf ccii_wells
 
 * Z outputs held at 0.625 VDD
 vzp zp zpdrive 0

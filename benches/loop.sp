@@ -3,6 +3,7 @@
 .include ../cells/divider.spice
 .include ../cells/ccii.spice
 .include ../cells/rx.spice
+.include ../cells/ccii_wells.spice
 .param vdd=1.2 csense=2p
 
 * supplies and bias current
@@ -17,9 +18,10 @@ vpdb pdb 0 {vdd}
 xbias vdd 0 ib pd pdb ibc ibs vbn bias
 xdivider vdd 0 pdb y vl vh divider
 
-* conveyor with the loop broken between X and XF
+* conveyor and its well junctions, with the loop broken between X and XF
 xdut vdd 0 ibc ibs y x xf zp zn pd pdb ccii
 xrx x 0 rx
+xwells vdd 0 y xf ccii_wells
 vinject x xf dc 0 ac 0
 iinject 0 xf dc 0 ac 0
 

@@ -4,6 +4,7 @@
 .include ../cells/ccii.spice
 .include ../cells/rx.spice
 .include ../cells/steer.spice
+.include ../cells/ccii_wells.spice
 .param vdd=1.2 charging=1
 
 * supply, bias current and power-down held off
@@ -20,8 +21,7 @@ xdivider vdd 0 pdb y vl vh divider
 xccii vdd 0 ibc ibs y x x zp zn pd pdb ccii
 vrx x xr 0
 xrx xr 0 rx
-xdwelly y vdd sky130_fd_pr__diode_pw2nd_05v5 area=1352 perim=208 rs_int=0
-xdwellxf x vdd sky130_fd_pr__diode_pw2nd_05v5 area=676 perim=104 rs_int=0
+xwells vdd 0 y x ccii_wells
 
 * switches held in one state, SENSE held by a source
 vchg chg 0 {charging*vdd}

@@ -4,6 +4,7 @@
 .include ../cells/ccii.spice
 .include ../cells/rx.spice
 .include ../cells/steer.spice
+.include ../cells/ccii_wells.spice
 .param vdd=1.2
 .param rampup=3u rampdown=3u bottom=0.6 top=0.9
 .param cycle={rampup+rampdown}
@@ -21,8 +22,7 @@ xbias vdd 0 ib pd pdb ibc ibs vbn bias
 xdivider vdd 0 pdb y vl vh divider
 xccii vdd 0 ibc ibs y x x zp zn pd pdb ccii
 xrx x 0 rx
-xdwelly y vdd sky130_fd_pr__diode_pw2nd_05v5 area=1352 perim=208 rs_int=0
-xdwellxf x vdd sky130_fd_pr__diode_pw2nd_05v5 area=676 perim=104 rs_int=0
+xwells vdd 0 y x ccii_wells
 
 * switches driven as the latch drives them, 1 ns edges at each turn of the ramp
 vchg chg 0 pulse({vdd} 0 {rampup} 1n 1n {rampdown-1n} {cycle})

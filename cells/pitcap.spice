@@ -7,6 +7,7 @@
 .include control.spice
 .include steer.spice
 .include wake.spice
+.include ccii_wells.spice
 
 .subckt pitcap VDD VSS IB PD SENSE OUT
 
@@ -19,11 +20,7 @@ xccii VDD VSS ibc ibs y x x zp zn pdi pdb ccii
 xrx x VSS rx
 
 * conveyor well junctions, which Magic does not extract
-* Two p-well islands on Y (MR, M1, MRS) and one on XF (M2), all in one deep n-well on VDD.
-* rs_int=0 because the default series resistance makes the diode current numerically noisy.
-xdwelly y VDD sky130_fd_pr__diode_pw2nd_05v5 area=2988.0 perim=424.1 rs_int=0
-xdwellxf x VDD sky130_fd_pr__diode_pw2nd_05v5 area=1702.8 perim=237.0 rs_int=0
-xddnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=5360.8 perim=608.2
+xwells VDD VSS y x ccii_wells
 
 * window comparators
 xcomplo VDD VSS vbn vl SENSE lo pdi pdb comparator

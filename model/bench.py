@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -41,10 +42,25 @@ def figures(text, names):
     return result
 
 
+def listed_cells():
+    """The blocks that the sign-off netlist carries."""
+    with open(ROOT / "signoff" / "pitcap.toml", "rb") as file:
+        return set(tomllib.load(file)["library"]["cells"])
+
+
+def cell_file(name):
+    """A file under cells/, empty where the sign-off netlist carries its block."""
+    path = ROOT / "cells" / name
+    return "" if path.stem in listed_cells() else path.read_text()
+
+
 def top_level():
-    """The pitcap subcircuit without its includes, which the sign-off netlist replaces."""
-    text = (ROOT / "cells" / "pitcap.spice").read_text()
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+    """The pitcap subcircuit, with the files that it includes and the sign-off netlist lacks."""
+    out = []
+    for line in (ROOT / "cells" / "pitcap.spice").read_text().splitlines():
+        include = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        out.append(cell_file(include.group(1)) if include else line)
+    return "\n".join(out)
 
 
 def deck(bench, header, netlist, params=None):
@@ -56,7 +72,7 @@ def deck(bench, header, netlist, params=None):
         if include and include.group(1) == "../cells/pitcap.spice":
             out.append(top_level())
         elif include and include.group(1).startswith("../cells/"):
-            continue
+            out.append(cell_file(include.group(1).removeprefix("../cells/")))
         elif include:
             out.append((ROOT / "benches" / include.group(1)).read_text())
         else:

@@ -140,6 +140,13 @@ def test_deck_inlines_the_top_level_and_the_fixture():
     assert ".option reltol=1e-4" in text
 
 
+def test_deck_keeps_the_well_junctions_that_no_listed_cell_carries():
+    for name in ("osc.sp", "model_conveyor.sp", "model_switching.sp"):
+        text = bench.deck(name, "HEADER", "NETLIST")
+        assert text.count(".subckt ccii_wells") == 1 and text.count(".subckt pitcap_pw2dn_rs0") == 1
+        assert ".subckt ccii " not in text and ".subckt bias " not in text
+
+
 def test_delays_from_trip_points_undo_the_offsets():
     slope = 0.1e6
     assert pitcap.delays_from_trip(100e-9, 80e-9, 0.0, 0.0, slope, slope) == (100e-9, 80e-9)
