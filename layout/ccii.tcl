@@ -67,15 +67,15 @@ set devices {
     XAIDP2 pfet     1    0.15 {AID AIDB AID1 VDD}
     XAIDN1 nfet     0.42 0.15 {AID DET VSS VSS}
     XAIDN2 nfet     0.42 0.15 {AID AIDB VSS VSS}
-    XAIDBP1 pfet    1    0.15 {AIDB1 PD VDD VDD}
-    XAIDBP2 pfet    1    0.15 {AIDB AID AIDB1 VDD}
+    XAIDBP1 pfet    1    0.18 {AIDB1 PD VDD VDD}
+    XAIDBP2 pfet    1    0.18 {AIDB AID AIDB1 VDD}
     XAIDBN1 nfet    0.42 0.15 {AIDB PD VSS VSS}
     XAIDBN2 nfet    0.42 0.15 {AIDB AID VSS VSS}
     XAIDNP1 pfet    0.42 0.15 {AIDN AID VDD VDD}
     XAIDNP2 pfet    0.42 0.15 {AIDN PDB VDD VDD}
     XAIDNN1 nfet    0.42 0.15 {AIDN AID AIDN1 VSS}
     XAIDNN2 nfet    0.42 0.15 {AIDN1 PDB VSS VSS}
-    XAIDPP pfet     0.42 0.15 {AIDP AIDN VDD VDD}
+    XAIDPP pfet     0.42 0.18 {AIDP AIDN VDD VDD}
     XAIDPN nfet     0.42 0.15 {AIDP AIDN VSS VSS}
     XAIS  pfet      1    0.5  {AI AIDN VDD VDD}
     XANS  pfet      1    0.5  {AN AIDN VDD VDD}
