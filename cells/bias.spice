@@ -2,7 +2,7 @@
 .subckt bias VDD VSS IB PD PDB IBC IBS VBN
 
 * join IB to the reference diode
-* w=0.35 l=1 is about 2.6 kohm, under 1 mV at 200 nA
+* w=0.35 l=1 is about 1.96 kohm, 0.4 mV at 200 nA
 XLINK IB VBN VSS sky130_fd_pr__res_high_po w=0.35 l=1
 
 * set VBN with 4 units of 50 nA

@@ -115,7 +115,7 @@ XAIDNN2 AIDN1 PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 
 XAIDPP AIDP AIDN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XAIDPN AIDP AIDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* push IBC up, about 1.4 uA at release
+* push IBC up, about 2.2 uA at release (1.3 to 2.7 uA over the corners), less as IBC rises
 XAIS AI AIDN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRAI AI IBC VSS sky130_fd_pr__res_high_po w=0.35 l=500
 

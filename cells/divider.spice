@@ -7,8 +7,9 @@ XINVP SWITCHGATE PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.12 as
 XINVN SWITCHGATE PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * open the string at the top in power-down
-* L=0.5 because L=0.15 leaks about 19 nA at ff, 70 C. W=8 keeps it under
-* 12 kohm (0.5% of the string), which scales every tap alike.
+* L=0.5 because at L=0.15 this switch leaks about 40 nA at ff, 1.3 V, 70 C,
+* against about 2 pA at L=0.5. W=8 gives about 4 kohm at typical and 13 kohm
+* at ss, 1.1 V, 0 C, near 0.5% of the string, which scales every tap alike.
 XSWITCH TOP SWITCHGATE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * stack 20 equal units, counted from VSS

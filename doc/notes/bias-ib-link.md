@@ -8,4 +8,4 @@ A series NMOS from IB to VBN, gated by PDB, was tried next. Its source sits at V
 
 ## Fix
 
-IB now reaches VBN through a short res_high_po link (w=0.35, l=1, about 2.6 kohm), which drops under 1 mV at 200 nA and needs no gate drive. In power-down XOFFN clamps VBN, and IB flows through the link and the clamp to VSS. The blocks testbench shows VBN at about 1 mV in power-down at every corner (vbn_pd_v, schematic).
+IB now reaches VBN through a short res_high_po link (w=0.35, l=1, about 1.96 kohm at typical in a plain ngspice operating point), which drops about 0.4 mV at 200 nA and needs no gate drive. In power-down XOFFN clamps VBN, and IB flows through the link and the clamp to VSS. The blocks testbench shows VBN at about 1 mV in power-down at every corner (vbn_pd_v, schematic).
