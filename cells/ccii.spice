@@ -151,5 +151,6 @@ XDM21 XF VSS XF XF sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2
 XDM22 XF VSS XF XF sky130_fd_pr__nfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * Magic extracts no well junction, so the p-well to deep n-well junctions of Y and XF and the
-* deep n-well to substrate junction sit in the top level beside this cell.
+* deep n-well to substrate junction sit in ccii_wells, which the top level and the conveyor's
+* testbenches place beside this cell.
 .ends

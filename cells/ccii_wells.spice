@@ -1,19 +1,19 @@
 * ccii well junctions
 
-* drawn wells of the conveyor
+* junctions of the drawn wells
 * Magic extracts no well junction, so every bench that holds the conveyor, schematic or extracted,
-* adds this cell beside it. Two p-well islands on Y (MR, M1, MRS) and one on XF (M2) sit in one
-* deep n-well on VDD.
+* places this cell beside it. Two p-well islands on Y (MR, M1, MRS) and one on XF (M2) sit in one
+* deep n-well on VDD, with the areas and perimeters of the layout.
 .subckt ccii_wells VDD VSS Y XF
 xy Y VDD pitcap_pw2dn_rs0 area=2988.0 perim=424.1
 xxf XF VDD pitcap_pw2dn_rs0 area=1702.8 perim=237.0
 xdnw VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=5360.8 perim=608.2
 .ends
 
-* p-well to deep n-well junction, anode p-well, area in um2 and perim in um
-* Copy of the kit's sky130_fd_pr__model__parasitic__diode_pw2dn (combined models, diode models
-* file) with rs = 0, because the kit's fixed rs of 900e-12 makes microamps of false current in a
-* transient. The kit's corner parameters are kept, so the copy follows the process corner.
+* p-well to deep n-well junction, anode on the p-well, area in um2 and perim in um
+* Copied from the kit's sky130_fd_pr__model__parasitic__diode_pw2dn (combined models) with rs = 0,
+* because its fixed rs of 900e-12 makes microamps of false current in a transient. The kit's
+* corner parameters sw_pw_dnw_cj and sw_func_pw_dnw_cj are kept, so the copy follows the corner.
 .subckt pitcap_pw2dn_rs0 a c area=1 perim=1
 d0 a c pitcap_pw2dn_rs0_junction area={area} pj={perim}
 .model pitcap_pw2dn_rs0_junction d
