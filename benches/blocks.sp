@@ -56,7 +56,7 @@ XLODRV VDD LOSRC LO compout
 XHIDRV VDD HISRC HI compout
 RPD PDSRC PD 1k
 XCTL VDD 0 PD PDB LO HI CHG CHGB CLAMP PDB OUT control
-XSTEER VDD 0 ZP ZN SENSE VL CHG CHGB CLAMP steer
+XSTEER VDD 0 ZP ZN SENSE VL CHG CHGB CLAMP CLAMP steer
 VSENSE SENSE 0 {0.625*supply}
 VVL VL 0 {0.5*supply}
 IZP VDD ZP 1.1u
@@ -95,7 +95,7 @@ XLODRV vdddrv losrc lo compout
 XBIAS vddbias 0 ib pd pdb ibc ibs vbn bias
 XDIV vdddiv 0 pdb y vl vh divider
 XCTL vddctl 0 pd pdb lo hi chg chgb clamp pdb out control
-XSTEER vddsteer 0 zp zn sense vl chg chgb clamp steer
+XSTEER vddsteer 0 zp zn sense vl chg chgb clamp clamp steer
 
 * stand in for the conveyor, MR diode on IBC, its start-up sense on IBS, Z outputs off in power-down
 * The control block takes its own PDB as READY, so the wake timer is left out here.
@@ -124,10 +124,10 @@ VSENSELOWCHG senselowchg 0 {0.5*vdd}
 VSENSEHIGHCHG sensehighchg 0 {0.75*vdd}
 VSENSELOWDIS senselowdis 0 {0.5*vdd}
 VSENSEHIGHDIS sensehighdis 0 {0.75*vdd}
-XLEAKCHGLOW vdd 0 zpcl zncl senselowchg vl vdd 0 0 steer
-XLEAKCHGHIGH vdd 0 zpch znch sensehighchg vl vdd 0 0 steer
-XLEAKDISLOW vdd 0 zpdl zndl senselowdis vl 0 vdd 0 steer
-XLEAKDISHIGH vdd 0 zpdh zndh sensehighdis vl 0 vdd 0 steer
+XLEAKCHGLOW vdd 0 zpcl zncl senselowchg vl vdd 0 0 0 steer
+XLEAKCHGHIGH vdd 0 zpch znch sensehighchg vl vdd 0 0 0 steer
+XLEAKDISLOW vdd 0 zpdl zndl senselowdis vl 0 vdd 0 0 steer
+XLEAKDISHIGH vdd 0 zpdh zndh sensehighdis vl 0 vdd 0 0 steer
 
 .control
 save v(vdd) v(pd) v(lo) v(hi) v(chg) v(chgb) v(clamp) v(pdb) v(out)

@@ -27,9 +27,9 @@ xcomplo VDD VSS vbn vl SENSE lo pdi pdb comparator
 xcomphi VDD VSS vbn SENSE vh hi pdi pdb comparator
 
 * power-down stretch and wake timer, latch, power-down logic and output buffer
-xwake VDD VSS vbn PD VSS pdi pdb ready wake
+xwake VDD VSS PD VSS pdi pdb hold ready wake
 xcontrol VDD VSS pdi ready lo hi chg chgb clamp pdb OUT control
-xsteer VDD VSS zp zn SENSE vl chg chgb clamp steer
+xsteer VDD VSS zp zn SENSE vl chg chgb clamp hold steer
 
 * estimated wire loads, 8 fF each on the long nets
 xwsense SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
