@@ -103,3 +103,21 @@ The kicks were replaced by a start-up aid that ends on the sensed pair bias, PD 
 | typical_rc_low | 1.03 us | 12.2 us | 65.1 deg | 14.24 us | 0.191% | 12.43 us | 0.211% |
 | typical_rc_high | 1.27 us | 15.2 us | 63.7 deg | 15.28 us | 0.110% | 15.95 us | 0.331% |
 At ff, 1.1 V, 70 C the second period at 2 pF misses the 1% of its project row by 0.013 points, because the timer ends earliest at the low supply (pending item wake_fast_low_supply). At ss, 1.3 V, 0 C the first edge at 10 pF is 19.69 us, the thinnest margin to the 20 us row, because the timer ends latest at the high supply. The osc bench met the period row at every crossing, and the only other miss is the older stretch target ccii_ratio_zp at slow_rc_low (-0.218%).
+
+## With the RC wake timer and the SENSE hold
+
+The wake timer is now an RC of res_high_po and an lvt gate, and a second RC holds SENSE at VSS for about half of it after release (notes on the first edge against the conveyor's settling and on the timer's discharge switch). The wake and wakeup benches were run at the four corners and the five crossings, at 10 pF and 2 pF, with the extracted conveyor and well junctions of the p-well to deep n-well model, on the tree of commit 61542f0, and the wake bench on that of commit 6dad6f4 with the same cells (`signoff sim signoff/pitcap.toml wakeup --corner NAME --samples 0 [--at csense=2p]` and `signoff sim sweeps/crossings.toml wakeup --corner NAME [--at vdd=X] --samples 0 [--at csense=2p]`). The wake figures are the worst over the first release and the 100 ns, 4 us and 60 us pulses. The hold and the timer run from the end of the stretched power-down, and the stretch comes from the wake bench.
+
+| Corner or crossing | stretch | hold | timer | first edge, 10 pF | second period, 10 pF | first edge, 2 pF | second period, 2 pF |
+|---|---|---|---|---|---|---|---|
+| typical | 1.26 us | 6.57 us | 12.39 us | 16.25 us | 0.039% | 14.82 us | 0.146% |
+| slow | 1.46 us | 7.66 us | 14.41 us | 18.18 us | 0.016% | 16.75 us | 0.139% |
+| fast | 0.77 us | 5.55 us | 10.49 us | 13.73 us | 0.095% | 12.41 us | 0.010% |
+| fast_rc_high | 1.26 us | 7.43 us | 14.11 us | 18.83 us | 0.089% | 17.24 us | 0.135% |
+| slow, 1.3 V | 0.99 us | 7.87 us | 14.85 us | 18.31 us | 0.012% | 16.68 us | 0.182% |
+| fast, 1.1 V | 0.95 us | 5.23 us | 9.88 us | 13.10 us | 0.004% | 11.97 us | 0.642% |
+| slow_rc_low | 0.92 us | 5.73 us | 10.74 us | 13.20 us | 0.017% | 12.23 us | 0.735% |
+| typical_rc_low | 0.98 us | 5.60 us | 10.54 us | 13.69 us | 0.057% | 12.49 us | 0.021% |
+| typical_rc_high | 1.58 us | 7.49 us | 14.14 us | 18.67 us | 0.027% | 17.08 us | 0.117% |
+
+Every wake row holds at every corner and crossing. The crossing ff, 1.1 V, 70 C now gives 0.642% at 2 pF, where the old timer missed by 0.013 points. The first edge at 10 pF leaves 1.17 us of margin at fast_rc_high and 1.33 us at typical_rc_high. The narrowest of the first two OUT pulses is at least 99.3% of the settled half period everywhere, and the 2 ns PD pulse changes the period by at most 0.12%.
