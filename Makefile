@@ -3,7 +3,7 @@ SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 
-.PHONY: sim test signoff crossings model-inl model-temperature model-mismatch plots table layout layout-plot clean
+.PHONY: sim test signoff crossings detector-trips powerup-slow-ramp model-inl model-temperature model-mismatch plots table layout layout-plot clean
 
 # Simulate the oscillator at 10 pF, typical corner, and print its period
 sim:
@@ -21,6 +21,14 @@ signoff: layout
 # Run the block benches at the crossings of the ranges, outside the sign-off
 crossings:
 	bash sweeps/crossings.sh
+
+# Sweep the supply detector alone up and down at the crossings, outside the sign-off
+detector-trips:
+	bash sweeps/detector_trips.sh
+
+# Run the power-up bench with a 1 ms supply ramp at typical, outside the sign-off
+powerup-slow-ramp: layout
+	signoff sim signoff/pitcap.toml powerup --corner typical --at ramp=1m --samples 0 --out build/powerup-slow-ramp | tee build/powerup-slow-ramp.log
 
 # Run the period model over 2 to 20 pF in 1 pF steps at typical, from one model bench run
 model-inl: layout

@@ -8,6 +8,7 @@
 .include steer.spice
 .include wake.spice
 .include ccii_wells.spice
+.include supply_detector.spice
 
 .subckt pitcap VDD VSS IB PD SENSE OUT
 
@@ -27,9 +28,12 @@ xcomplo VDD VSS vbn vl SENSE lo pdi pdb comparator
 xcomphi VDD VSS vbn SENSE vh hi pdi pdb comparator
 
 * power-down stretch and wake timer, latch, power-down logic and output buffer
-xwake VDD VSS vbn PD VSS pdi pdb ready wake
+xwake VDD VSS vbn PD low pdi pdb ready wake
 xcontrol VDD VSS pdi ready lo hi chg chgb clamp pdb OUT control
 xsteer VDD VSS zp zn SENSE vl chg chgb clamp steer
+
+* hold the macro in power-down while the supply is below its trip
+xdetector VDD VSS PD low supply_detector
 
 * estimated wire loads, 8 fF each on the long nets
 xwsense SENSE VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
