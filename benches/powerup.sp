@@ -3,6 +3,7 @@
 .param vdd=1.2 csense=10p ramp=10u
 .include sensor.inc
 
+* hold PD low
 vpd pddrive 0 0
 
 * The fixture's supplies are DC sources, so the control block turns both into
@@ -17,7 +18,7 @@ vpd pddrive 0 0
 .tran 5n {tstop} 0 5n
 .save v(out) v(vdd) v(xdut.low) v(xdut.pdi)
 
-* release by the detector, ramp-relative
+* time the release by the detector, from the end of the ramp
 .meas tran low_fall when v(xdut.low)='vdd/2' fall=1
 .meas tran low_fall_us param='(low_fall - ramp)*1e6'
 .meas tran low_fall_vdd find v(vdd) when v(xdut.low)='vdd/2' fall=1
@@ -25,7 +26,7 @@ vpd pddrive 0 0
 .meas tran pdi_fall when v(xdut.pdi)='vdd/2' fall=1
 .meas tran pdi_fall_us param='(pdi_fall - ramp)*1e6'
 
-* first edge and second full period
+* measure the first edge and the second full period
 .meas tran rise1 when v(out)='vdd/2' rise=1
 .meas tran rise2 when v(out)='vdd/2' rise=2
 .meas tran rise3 when v(out)='vdd/2' rise=3
@@ -33,7 +34,7 @@ vpd pddrive 0 0
 .meas tran edge_after_low_us param='(rise1 - low_fall)*1e6'
 .meas tran second_period_us param='(rise3 - rise2)*1e6'
 
-* settled period, three periods late in the run
+* measure the settled period, three periods late in the run
 .meas tran settled_first when v(out)='vdd/2' rise=1 from={tsettle}
 .meas tran settled_last when v(out)='vdd/2' rise=4 from={tsettle}
 .meas tran settled_us param='(settled_last - settled_first)/3*1e6'

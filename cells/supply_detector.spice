@@ -31,7 +31,7 @@ XSENSE10 TRIP PDSLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12
 * inverter's threshold. The last 2.25 Mohm count only while LOW is low, which
 * lowers the falling trip by 30 to 37 mV. The load holds TRIP at VSS at any
 * supply below the trip, so LOW starts high.
-* Units of 1.125 Mohm spread the poly capacitance along the load as drawn.
+* Units of 1.125 Mohm spread the poly capacitance along the load, as drawn.
 * That capacitance sets most of the release delay after a long power-down,
 * 0.38 us at ss, 0 C, 1.1 V, which is why the load is not larger.
 XLOAD1 TRIP LOAD1 VSS sky130_fd_pr__res_high_po w=0.35 l=1125
