@@ -10,7 +10,9 @@ outside the sign-off, with the schematic conveyor (S) and its extraction (E).
 Cases V1 to V4 come from a review of the start-up aid and wake timer by a reviewer
 with no part in them, who ran short simulations. Cases R1 to R5 come from a review
 of the second-phase plan by a reviewer with no
-part in it, who worked them by hand. This table keeps each failing case, what was done about it,
+part in it, who worked them by hand. Cases T1 to T4 and U1 to U3 come from runs of the landed
+wake-up outside the sign-off and a reading by a reviewer with no part in it, and
+cases H1 to H3 from a netlist read by one more such reviewer. This table keeps each failing case, what was done about it,
 and the bench or run that now covers it. Figures are from the schematic, from
 ``signoff run`` on both configurations at commit e5155c7, unless a row says
 otherwise. A case that no run covers yet says so.
@@ -243,15 +245,109 @@ otherwise. A case that no run covers yet says so.
        the timer, so OUT shows the conveyor's start-up (typical, 10 pF:
        periods +86%, -1.4%).
      - minor
-     - None in the circuit yet. The datasheet requires PD high while the
-       supply ramps.
-     - not covered by a row (pending item power_up_pd_low)
+     - Power-up is a release: a supply detector raises the internal
+       power-down below its trip (case T3).
+     - powerup rows (see T3)
    * - V4
      - OUT = QB and READY is asynchronous, so READY rising a few ns before QB
        falls gives a runt pulse on OUT (3 ns, 0.93 V peak at 10.93 pF,
        typical).
      - minor
-     - None. An enable that waits for a charge ramp delays the first edge by
-       up to a period, which left under 1 us of margin at fast_rc_high. The
-       datasheet tells you to drop the first period.
-     - not covered by a row (pending item out_first_edge_runt)
+     - The output gate of case T1.
+     - rows gate_narrowest_pulse and wake_narrowest_pulse (see T1)
+   * - T1
+     - OUT = QB AND READY cuts the first pulse wherever READY rises: 116 ns
+       of a 771 ns half period at fast, 2 pF, after the 100 ns power-down,
+       and a 3 ns runt at 0.93 V peak in one run.
+     - serious
+     - READY is latched into EN only while QB is low, as in a latch-based
+       clock gate, and OUT = QB AND EN.
+     - row gate_narrowest_pulse on the gate testbench (100% at typical,
+       0.97% with the planted fault control_gate_wrong_phase), and rows
+       wake_narrowest_pulse and wake_narrowest_pulse_2p (at least 99.3% at
+       the four corners and five crossings, crossings note)
+   * - T2
+     - The timer discharged 0.8 pF of MIM from VDD with a fixed 50 nA, so it
+       grew with VDD and the MIM corner: 1.013% on the 2 pF second period at
+       ff, 1.1 V, 70 C and a 19.69 us first edge at ss, 1.3 V, 0 C. It also
+       masked a conveyor that settles about 10 us after release.
+     - serious
+     - An RC timer of res_high_po and an lvt gate, switch at the VSS end,
+       and a second RC of the same devices that holds SENSE at VSS for about
+       half the timer, so that at 10 pF the first ramp reaches the upper tap
+       after READY (notes on the first edge against the conveyor's settling
+       and on the timer's discharge switch). Aid pulls of 4 and 16 Mohm on
+       X3 were also tried and did not widen the window.
+     - wake rows at the four corners and the five crossings: first edge at
+       most 18.83 us (fast_rc_high, 10 pF), second period at most 0.74%
+       (slow_rc_low, 2 pF) and 0.64% at ff, 1.1 V, 70 C (crossings note)
+   * - T3
+     - A 20 us supply ramp with PD held low, typical: first two periods +63%
+       and +3.4% (S), -6.1% and +1.2% (E).
+     - serious
+     - A supply detector raises the internal power-down below its trip (0.90
+       to 1.02 V rising, 30 to 37 mV of hysteresis, over the corners and
+       crossings), so power-up is a release.
+     - rows powerup_first_edge and powerup_second_period at 10 us and 100 us
+       ramps at every corner (at most 17.84 us and 0.16%, with edges counted
+       from the end of the ramp); ``make powerup-slow-ramp`` for 1 ms. While
+       VDD still rises the periods are 6 to 8% short at fast on a 100 us
+       ramp, which the datasheet states.
+   * - T4
+     - The Y and XF p-wells sit in deep n-well, but their junctions used the
+       n+ to p-well diode, about three times too much capacitance on X and Y.
+       The kit's pw2dn card makes false currents with its fixed rs.
+     - serious
+     - A copy of the kit's pw2dn card with rs = 0 under a project name, in
+       ``cells/ccii_wells.spice``, at the drawn areas (note on the well
+       junction model).
+     - 0.939 pF on Y at 1 V reverse, equal to the kit's card (plain
+       ngspice); phase-margin and wake rows with the new junctions
+   * - U1
+     - A capacitor that holds the stretch node while VDD rises would need
+       about 0.42 pF for each microsecond of ramp.
+     - serious
+     - The supply detector of T3.
+     - powerup rows (see T3)
+   * - U2
+     - PDI = NAND(PDRAWB, STRETCHB) followed PD directly, so a 1 to 3 ns PD
+       pulse gave a PDI of a few ns that could force the latch halfway down a
+       ramp (3.6% on one period, S, typical).
+     - serious
+     - PDI comes from the stretch node alone through a Schmitt trigger. The
+       stretch's charge PMOS was then narrowed, because at fast a 3 ns pulse
+       still counted (note on the PD filter).
+     - rows wake_short_pulse and wake_short_pulse_2p (a 2 ns pulse moves the
+       period by at most 0.12%), pd_filter_ignores_5ns and
+       pd_filter_takes_50ns at every corner
+   * - U3
+     - With the reference channel built, a power-up with PD low never loads
+       CH, so the first periods can come from the wrong capacitor.
+     - minor
+     - The channel register will load while PDI is high, which the supply
+       detector also raises at power-up.
+     - not built yet (pending item reference_channel)
+   * - H1
+     - The loop testbench, which judges the binding phase-margin row, had no
+       junction on X or Y, while the oscillator carries 0.5 to 1.6 pF on X.
+     - serious
+     - The loop, conveyor and model testbenches place ``ccii_wells`` beside
+       the conveyor.
+     - phase_margin and phase_margin_supply rows on the loop testbench
+       (66.6 and 63.3 degrees at 2 and 20 pF at typical, extracted
+       conveyor)
+   * - H2
+     - Five PMOS at L = 0.15 sat off with VDD across them in power-down,
+       about 12 nA of the 16.6 nA at fast.
+     - minor
+     - XAIDBP1, XAIDBP2 and XAIDPP at L = 0.18 in the schematic and the
+       layout, XPDRP1, XPDRP2 and XINV3P hvt.
+     - powerdown_current row (12.9 nA at fast before the supply detector,
+       ``signoff sim`` of the powerdown testbench on the tree of commit
+       61542f0)
+   * - H3
+     - Comments whose figures contradicted their devices: XRAI, XLINK and
+       the divider's XSWITCH.
+     - minor
+     - The comments give the devices' own figures.
+     - reading of the three comments

@@ -18,8 +18,10 @@ pitcap is a capacitance-to-period hard macro in SKY130. It turns a 2 to 20 pF se
             |        |                     |         |
             |  [comparator lo] <--+     [steer]------+
             |  [comparator hi] <--+------- | -------------- SENSE --[sensor]
-            |        | LO   | HI           | CHG CHGB CLAMP
-            +---> [wake timer] --READY--> [control: SR latch, power-down logic, output gate and buffer] --> OUT
+            |        | LO   | HI           | CHG CHGB CLAMP HOLD
+            +---> [wake: PD stretch, SENSE hold, timer] --READY--> [control: SR latch, power-down logic, output gate and buffer] --> OUT
+            |        ^ LOW
+            +---> [supply detector]
 
 ## Results
 
@@ -74,7 +76,7 @@ The conveyor's amplifier uses a tail-less NMOS input pair driven through its bod
 
 The period model (`model/pitcap.py`) builds the period from block simulations that its bench `model` runs at each corner, and compares it with the whole oscillator at 10 pF in the same run. The model's note in `doc/notes/` gives its equation, its error terms, and its sweeps over 2 to 20 pF, temperature and mismatch.
 
-The project adds rows of its own. The conveyor's phase margin is held at both ends of the supply range, because the first cut gave 54.1 degrees at ss, 0 C, 1.3 V. Random conveyor and comparator offsets do not scale with the supply, so the supply bench also runs under 10 fixed-seed mismatch samples at typical, and that row stays open (0.10 to 1.50%, 4 samples over 1%, in the CI run of commit 82b0f51). The wake-up rows are also held after power-down pulses of 100 ns, 4 us and 60 us entered while the loop runs, at 2 pF as at 10 pF.
+The project adds rows of its own. The conveyor's phase margin is held at both ends of the supply range, because the first cut gave 54.1 degrees at ss, 0 C, 1.3 V. Random conveyor and comparator offsets do not scale with the supply, so the supply bench also runs under 10 fixed-seed mismatch samples at typical, and that row stays open (0.10 to 1.50%, 4 samples over 1%, in the CI run of commit 82b0f51). The wake-up rows are also held after power-down pulses of 100 ns, 4 us and 60 us entered while the loop runs, at 2 pF as at 10 pF, together with the narrowest of the first OUT pulses, a 2 ns PD pulse that must leave the period alone, the PD filter's limits, the output gate alone, and supply ramps of 10 and 100 us with PD held low.
 
 ## Ports
 
@@ -87,7 +89,7 @@ The project adds rows of its own. The conveyor's phase margin is held at both en
 | SENSE | analog | sensor terminal, 2 to 20 pF to VSS |
 | OUT | digital out | square wave into 1 pF; low while SENSE charges |
 
-With PD high the divider is opened, every bias is off, SENSE is tied to the lower tap (then at VSS) and OUT is low. IB still flows into its pin. Inside the macro PD is stretched by about 1 us, so that a short pulse resets the conveyor as fully as a long one, and PD must be high while the supply ramps. When it falls, the conveyor's start-up aid pushes its slow bias nodes until a copy of its input-pair bias diode shows that the bias has arrived, and the loop starts to run at once. A wake timer of about 13 us (one 50 nA bias unit discharging 0.8 pF) holds OUT low meanwhile, so that the periods that still carry the conveyor's settling never reach OUT. The first rising edge of OUT comes at the end of the timer or at the next rising edge of the latch after it, and the first full period starts there. A power-down pulse of 100 ns or longer restarts the aid and the timer. Periods are measured between rising edges of OUT.
+With PD high the divider is opened, every bias is off, SENSE is held at VSS and OUT is low. IB still flows into its pin. A supply detector holds the macro in power-down while VDD is below its trip, so a supply ramp with PD held low is a release like any other, and PD needs no particular level while the supply ramps. Inside the macro PD is stretched by about 1 us, so that a short pulse resets the conveyor as fully as a long one, and PD pulses of 5 ns or less are ignored. When the stretched power-down ends, the conveyor's start-up aid pushes its slow bias nodes until a copy of its input-pair bias diode shows that the bias has arrived. SENSE is held at VSS for about 6.6 us more while the conveyor settles, and a wake timer of about 12.4 us (both RCs of res_high_po and lvt gate capacitance) then arms the output. OUT starts at the next rising edge of the latch, so every OUT pulse is a whole half period, and the first full period starts there. Periods are measured between rising edges of OUT. The datasheet gives the first edge at 2, 10 and 20 pF at every corner.
 
 ## Conveyor layout
 
@@ -105,7 +107,7 @@ With PD high the divider is opened, every bias is off, SENSE is tied to the lowe
 | RS3 and RS4, R1 and R2, RS7 and RS8, RS9 and RS10 | halves interleaved, with a dummy resistor at each end of the group |
 | guard rings | one for each device, from the generator |
 
-Magic extracts no well junction, so the p-well to deep n-well junctions of Y and XF and the deep n-well to substrate junction are kept as kit diodes in `cells/pitcap.spice`, beside the conveyor, with the areas and perimeters of the drawn wells. The conveyor's own benches run without them.
+Magic extracts no well junction, so the p-well to deep n-well junctions of Y and XF and the deep n-well to substrate junction sit in `cells/ccii_wells.spice`, with the areas and perimeters of the drawn wells, and the top level and the conveyor's own benches place that cell beside the conveyor. The p-well junctions use a copy of the kit's p-well to deep n-well card with its series resistance set to zero, because the kit's fixed series resistance makes false currents in a transient.
 
 ## Using it
 
@@ -117,6 +119,8 @@ You need ngspice 45, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT
 | `make test` | runs the unit tests of the project's own measurements (INL, supply shift, jitter estimate), of the period model and of the datasheet scripts |
 | `make layout` | draws the conveyor into `build/layout/ccii.gds` |
 | `make crossings` | runs the block benches at the crossings of the ranges into `build/crossings/`, outside the sign-off |
+| `make powerup-slow-ramp` | runs the power-up bench with a 1 ms supply ramp at typical |
+| `make detector-trips` | sweeps the supply detector alone up and down at the crossings, outside the sign-off |
 | `make model-inl` | runs the period model over 2 to 20 pF in 1 pF steps at typical |
 | `make model-temperature` | runs the model bench at 0, 35 and 70 C at typical |
 | `make model-mismatch` | runs the model bench on 10 mismatch samples at typical |
@@ -134,7 +138,7 @@ You need ngspice 45, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT
 | `doc/design_review.rst` | the cases found in review and what covers each |
 | `doc/notes/` | one note for each design failure met so far, with its cause and fix |
 | `layout/ccii.tcl` | the Magic script that draws the conveyor |
-| `sweeps/` | the crossings of the ranges, as extra corners and a script that runs the block benches there, and the model's mismatch configuration |
+| `sweeps/` | the crossings of the ranges, as extra corners and a script that runs the block benches there, the detector's trip sweep, and the model's mismatch configuration |
 | `model/` | the period model, its bench and its sweep over the sensor range |
 | `doc/datasheet.md` | the datasheet |
 | `doc/plot_datasheet.py` | draws the datasheet's period, supply and wake-up plots from a sign-off run's logs |

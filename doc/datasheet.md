@@ -19,7 +19,7 @@ The macro is the subcircuit `pitcap VDD VSS IB PD SENSE OUT` in `cells/pitcap.sp
 | SENSE | analog | sensor terminal, 2 to 20 pF to VSS |
 | OUT | digital output | square wave into 1 pF, low while SENSE charges |
 
-OUT rises when SENSE reaches the upper tap and falls when SENSE returns to the lower tap, and its duty cycle is about 48%. After power-down release OUT stays low until the wake timer ends (see Power-down and wake-up). Periods are measured between rising edges of OUT.
+OUT rises when SENSE reaches the upper tap and falls when SENSE returns to the lower tap, and its duty cycle is about 48%. After power-down release or power-up OUT stays low until the wake timer ends and the latch next rises (see Power-down and wake-up). Periods are measured between rising edges of OUT.
 
 ## Operating conditions
 
@@ -33,6 +33,7 @@ Every figure in this datasheet was simulated under the conditions below. The sen
 | bias current | 200 nA into IB, from its own supply, with 100 Mohm across the source |
 | OUT load | 1 pF |
 | PD drive | VDD levels, 10 ns edges through 1 kohm |
+| supply ramp at power-up | 10 us and 100 us from 0 V, IB's supply ramping with VDD |
 
 The supply current and power do not include the bias current. The sign-off judges every row at the corners below. fast_rc_high is a corner of the project, added because the first cut failed to start cleanly there.
 
@@ -60,7 +61,7 @@ The conveyor is drawn in Magic from the kit's device generators, in hand-placed 
 | RS3 and RS4, R1 and R2, RS7 and RS8, RS9 and RS10 | halves interleaved, with a dummy resistor at each end of the group |
 | guard rings | one for each device, from the generator |
 
-The p-well to deep n-well junctions of Y and XF and the deep n-well to substrate junction are not extracted by Magic, so they are kit diodes in `cells/pitcap.spice` with the areas and perimeters of the drawn wells.
+The p-well to deep n-well junctions of Y and XF and the deep n-well to substrate junction are not extracted by Magic, so `cells/ccii_wells.spice` holds them with the areas and perimeters of the drawn wells, and the top level and the conveyor's testbenches place it beside the conveyor. The p-well junctions use a copy of the kit's p-well to deep n-well card with its series resistance set to zero.
 
 ## Results
 
@@ -118,25 +119,30 @@ The period at 10 pF falls slightly as VDD rises, at every corner. The supply row
 
 ## Power-down and wake-up
 
-While PD is high, the divider is opened at the top, so every tap falls to VSS. Every bias is switched off, SENSE is tied to the lower tap and so held near 0 V, the latch is held in the charge state and OUT is low. IB still flows into its pin and returns to VSS. The supply current in power-down is given by the powerdown_current row in the results above (fast, 1.3 V, 70 C).
+While PD is high, the divider is opened at the top, so every tap falls to VSS. Every bias is switched off, SENSE is held at VSS, the latch is held in the charge state and OUT is low. IB still flows into its pin and returns to VSS. The supply current in power-down is given by the powerdown_current row in the results above (fast, 1.3 V, 70 C).
 
-PD is stretched inside the macro by 0.93 us at typical and 1.63 us at slow (private runs with the schematic), so every block sees a power-down at least that long and a short pulse resets the conveyor as fully as a long one. You must hold PD high while the supply ramps, because nothing else sets the start-up aid and the wake timer at power-up.
+Inside the macro PD is stretched, and the stretched power-down PDI comes from the stretch node alone through a Schmitt trigger, so a PD pulse either starts a whole stretch or leaves the macro running. When PDI falls, the conveyor's start-up aid pushes its slow bias nodes until a copy of the input pair's bias diode shows that the pair bias has arrived, and then switches itself off. Two RC timers of res_high_po and lvt gate capacitors start at the same moment. The shorter one holds SENSE at VSS while the conveyor settles, with Z+ running into the hold switch, and the longer one raises READY. The output gate takes READY only while the latch is in its charge state, so OUT starts at the first rising edge of the latch after READY and every OUT pulse is a whole half period. At 10 pF the first ramp from 0 V reaches the upper tap after READY, so the first edge of OUT is the end of that ramp. At 2 pF the loop is already running when READY rises, and OUT starts within a period of it.
 
-When the stretched PD falls, the conveyor's start-up aid pushes its slow bias nodes until a copy of the input pair's bias diode shows that the pair bias has arrived, about 1 us after release at typical, and then switches itself off. The loop starts at once, but OUT is held low by a wake timer while the conveyor settles. The first rising edge of OUT comes at the end of the timer, or at the next rising edge of the latch after it if SENSE is still charging then.
+| Figure | typical | slow | fast | fast_rc_high |
+|---|---|---|---|---|
+| PD stretch | 1.26 us | 1.46 us | 0.77 us | 1.26 us |
+| SENSE hold after the stretch | 6.57 us | 7.66 us | 5.55 us | 7.43 us |
+| READY after the stretch | 12.39 us | 14.41 us | 10.49 us | 14.11 us |
+| first edge at 2 pF, latest over the four releases | 14.82 us | 16.75 us | 12.41 us | 17.24 us |
+| first edge at 10 pF, latest over the four releases | 16.25 us | 18.18 us | 13.73 us | 18.83 us |
+| first edge at 20 pF, after a long power-down | 24.15 us | 26.90 us | 20.73 us | 28.26 us |
 
-| Figure | Value | Source |
-|---|---|---|
-| first edge at 2 pF, which follows READY within half a period | 12.9 to 16.8 us over the four corners | wake_first_edge_2p row, CI run of commit 82b0f51, extracted conveyor |
-| first edge at 10 pF | at most READY plus half a period, 18.8 us worst at fast_rc_high | wake_first_edge row, same run |
-| shortest PD pulse simulated | 100 ns | wakeup testbench |
+The stretch, hold and READY times come from the wake testbench on the tree of commit 6dad6f4 and the first edges from the wakeup testbench on the tree of commit 61542f0, with the extracted conveyor (`signoff sim signoff/pitcap.toml wake|wakeup --corner NAME --samples 0 [--at csense=2p|20p]`). The crossings note gives the same figures at the five crossings of the ranges, where the latest first edge at 10 pF is 18.67 us (tt, 1.2 V, 27 C with res and cap high) and the worst second period at 2 pF 0.74% (ss, 1.1 V, 0 C with res and cap low). No row judges 20 pF, where the first edge comes after 20 us at every corner because the first ramp from 0 V alone takes 14 to 20 us.
 
-A power-down pulse of 100 ns or longer entered while the loop runs restarts the aid and the timer, so the wake-up after it is that of a long power-down. The wakeup testbench releases PD at 5 us, then enters power-down for 100 ns, 4 us and 60 us while the loop runs, and judges the latest first edge and the worst second full period over the four releases, at 2 pF and at 10 pF (rows wake_first_edge, wake_second_period, wake_first_edge_2p and wake_second_period_2p in the results above). The first full period after the timer can be short, because OUT may rise at READY while SENSE discharges, and if READY rises shortly before the latch falls, the first OUT pulse is very short (35.7 ns at typical and 10 pF in the CI run of commit aed083b, while in the run of commit 82b0f51 the first pulse is 1.2 to 3.5 us wide at the four corners, pending item out_first_edge_runt). Your counter should drop the first period and start on the second rising edge of OUT. The first edge at fast_rc_high leaves under 1 us of margin to the 20 us limit, because the timer grows with the MIM corner while the period grows with RX. Pulses shorter than 100 ns were not simulated, and you should not drive them.
+The wakeup testbench releases PD at 5 us, then enters power-down for 100 ns, 4 us and 60 us while the loop runs, and judges the latest first edge, the worst second full period and the narrowest of the first two OUT pulses over the four releases, at 2 pF and at 10 pF. It ends with a PD pulse of 2 ns, which must leave the period unchanged. The results table gives these rows at every corner.
+
+PD pulses of 5 ns or shorter are ignored and change the period by at most 0.12% (wake_short_pulse rows, 2 ns pulse). A pulse of 50 ns or longer always powers the macro down and gives a whole wake-up, whatever the phase of the ramp. Between the two, a pulse either is ignored or counts as a whole power-down, depending on the corner (the shortest that counts is 8 ns at fast and 50 ns at slow in the wake testbench). Rows pd_filter_ignores_5ns and pd_filter_takes_50ns hold both limits at every corner.
+
+A supply detector holds the macro in power-down while VDD is below its trip, so a supply ramp with PD held low is a release like a falling PD, and PD may sit at either level while the supply ramps. The detector releases the macro as VDD rises through 0.90 to 1.02 V over the corners and crossings, so at 1.1 V it has always released, and it has 30 to 37 mV of hysteresis. It draws 0.15 to 0.21 uA at 1.2 V while running and picoamps in power-down. On a slow ramp the macro is released before the supply has reached its final value, and OUT may start while VDD still rises. Those periods follow the moving taps (about 6 to 8% short on a 100 us ramp to 1.3 V at fast and fast_rc_high), so count periods only once the supply has reached its final value. The powerup rows judge ramps of 10 us and 100 us from 0 V at every corner, with edges counted from the end of the ramp: the first edge comes at most 17.84 us after the end of the ramp (slow, 10 us ramp) and the second full period is within 0.16% (`signoff sim signoff/pitcap.toml powerup --corner NAME --samples 0`, extracted conveyor, on the tree of commit ae10b29). `make powerup-slow-ramp` runs a 1 ms ramp at typical. The note on the supply detector gives its trips and currents at every crossing.
 
 ![Wake-up after power-down release](wakeup.png)
 
-The plot shows PD, OUT, SENSE, X and the two taps after release at 5 us, at the typical corner, from the wakeup testbench of the run named in its title. The loop runs from about 2 us after release, X overshoots to about 0.28 V some 6 us after release while the conveyor settles, and OUT follows the loop once the timer ends.
-
-At 20 pF, which no row judges, the first ramp from 0 V to the upper tap takes about 17 us at typical, so the first edge can come later than 20 us at the slow corner. This was not simulated.
+The plot shows PD, OUT, SENSE, X and the two taps after release at 5 us, at the typical corner, from the wakeup testbench of the run named in its title. SENSE stays at VSS until the hold ends, the loop then charges it to the upper tap, and OUT starts at that edge because READY has risen before it.
 
 ## Sensitivities
 
@@ -213,7 +219,6 @@ The rows below are not met on the current tree. Each stands in `signoff/pending`
 | supply_mismatch | project row | 1% in every sample | 0.10 to 1.50% over 10 samples at typical, 4 of them over 1% | CI run of commit 82b0f51 |
 | inl_fine | stretch | 0.3% of span | 0.12 to 0.33% of span, missed at typical and fast | CI run of commit 82b0f51 |
 | jitter | stretch | 100 ppm rms | 882 to 982 ppm rms, an estimate | CI run of commit 82b0f51 |
-| wake_second_period_2p at ff, 1.1 V, 70 C | project row, at a crossing | 1% | 1.013% | crossings run at commit 915c825 |
 | ccii_ratio_zp at slow_rc_low | project block target, stretch | 0.15% | -0.285% with the extracted conveyor, at a crossing outside the sign-off corners | `make crossings` at commit 3c1be8d |
 
 The supply row holds at every corner without mismatch (0.55 to 0.89% in the CI run of commit 82b0f51). Random offsets of the two comparators, which move the window, and of the conveyor do not scale with the supply, and they weigh about equally. Three attempts on each are recorded in the design notes on comparator and conveyor offset. The untrimmed period spread at 10 pF under mismatch is reported only: 2.6% sigma/mean over 20 samples at typical, in the CI run of commit 82b0f51. The sensor chip's gain trim removes it.
