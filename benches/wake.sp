@@ -51,7 +51,7 @@ XP50 vdd p50 pdi50 hold50 ready50 wakerig
 .meas tran stretch_us param='(pdi_fall - release)*1e6'
 .meas tran timer_us param='(ready_rise - pdi_fall)*1e6'
 .meas tran release_to_ready_us param='(ready_rise - release)*1e6'
-.meas tran timer_trip_pct find v(xlong.xwake.timer) when v(xlong.xwake.timerb)='vdd/2' rise=1
+.meas tran timer_trip_v find v(xlong.xwake.timer) when v(xlong.xwake.timerb)='vdd/2' rise=1
 .meas tran t80 when v(xlong.xwake.timer)='0.8*vdd' fall=1
 .meas tran t60 when v(xlong.xwake.timer)='0.6*vdd' fall=1
 .meas tran rc_us param='(t60 - t80)/0.28768*1e6'

@@ -24,7 +24,8 @@ XZN2 ZNMID CHGB ZN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd
 XZNPARK ZN CHGB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * hold SENSE at VSS in power-down and for the hold after release
-* Z+ runs into this switch while the conveyor settles, so the first ramp starts on a settled X.
+* Z+ runs into this switch during the hold. At large sensor capacitance the hold makes the
+* first charge ramp, and so the first OUT edge, end after READY.
 * Two stacked L=0.5 devices leak about 2 pA from SENSE while open at ff, 70 C, 1.3 V,
 * and drop about 40 mV at 1.5 uA at ss, 0 C, 1.1 V (plain ngspice operating points).
 XHOLD1 SENSE HOLD HOLDMID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -40,8 +40,8 @@ XPRETIMER TIMER PDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 
 * discharge them through res_high_po after release
 * Each node falls from VDD through its resistor to a switch at VSS, so it takes R C ln(VDD/Vtrip)
-* at any supply. The capacitors are lvt gates, in inversion over the whole swing, so the MIM
-* corner does not move the times. Both timers use the same devices, so the hold stays about 0.53
+* at any supply. The capacitors are lvt gates, so the MIM corner does not move the times. Their
+* capacitance is about 13% lower near the trip than at VDD at ss, 0 C. Both timers use the same devices, so the hold stays about 0.53
 * of the timer at every corner.
 XRHOLD HOLDT HOLDD VSS sky130_fd_pr__res_high_po w=0.35 l=2000
 XSWHOLD HOLDD PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -51,7 +51,7 @@ XSWTIMER TIMD PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 XCTIMER VSS TIMER VSS VSS sky130_fd_pr__nfet_01v8_lvt w=31 l=20 ad=8.99 as=8.99 pd=62.58 ps=62.58
 
 * square up HOLD, high while HOLDT is high
-* The first inverter of each timer is lvt with L=1. lvt keeps its trip between 0.49 and 0.56 of
+* The first inverter of each timer is lvt with L=1. lvt keeps its trip between 0.48 and 0.56 of
 * VDD over the corners and crossings, and L=1 keeps the crossover current small on the slow ramp.
 XHOLD1P HOLDB HOLDT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XHOLD1N HOLDB HOLDT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -12,7 +12,9 @@ with no part in them, who ran short simulations. Cases R1 to R5 come from a revi
 of the second-phase plan by a reviewer with no
 part in it, who worked them by hand. Cases T1 to T4 and U1 to U3 come from runs of the landed
 wake-up outside the sign-off and a reading by a reviewer with no part in it, and
-cases H1 to H3 from a netlist read by one more such reviewer. This table keeps each failing case, what was done about it,
+cases H1 to H3 from a netlist read by one more such reviewer. Cases K1 to K4 come from a review of
+the RC wake timer, the SENSE hold, the PD filter and the output gate by a
+reviewer with no part in them, who ran short simulations. This table keeps each failing case, what was done about it,
 and the bench or run that now covers it. Figures are from the schematic, from
 ``signoff run`` on both configurations at commit e5155c7, unless a row says
 otherwise. A case that no run covers yet says so.
@@ -351,3 +353,44 @@ otherwise. A case that no run covers yet says so.
      - minor
      - The comments give the devices' own figures.
      - reading of the three comments
+   * - K1
+     - The first edge passes 20 us for sensors between about 6 and 8 pF at
+       slow and fast_rc_high: 20.92 us at slow, 7 pF, and 21.68 us at 7.5
+       pF, 20.23 us at fast_rc_high, 6.3 pF. There the first ramp after the
+       hold reaches the upper tap just before READY, so the gate waits a
+       whole period.
+     - serious
+     - None in the circuit yet. A shorter timer with a longer hold moves the
+       crossover down, but by the start-up windows of the note on the first
+       edge it takes the 2 pF second period to about 1.2% at ff, 1.1 V, 70 C
+       and 1.5% at ss, 1.1 V, 0 C with res low. The datasheet gives the first edge
+       over the range (pending item first_edge_mid_range).
+     - wakeup testbench at 5 to 8 pF at slow and 5.5 to 7 pF at
+       fast_rc_high (datasheet, Power-down and wake-up)
+   * - K2
+     - The hold does not leave a settled conveyor: at fast, 2 pF, X is still
+       227 mV at the end of the hold against 193.7 mV settled, and an OUT
+       armed at the end of the hold gives first periods 2.7% and 1.8% off at
+       slow, 2 pF. Comments and the datasheet said the hold waits for the
+       conveyor to settle.
+     - minor
+     - The comments and the datasheet say that the hold places the first
+       ramp and the timer hides the settling.
+     - reading of the steer cell, the wake-up note and the datasheet
+   * - K3
+     - The filter's margin at fast is 1 to 2 ns: a pulse with a 6 ns flat
+       top and 1 ns edges counts, one with a 4 ns top is ignored, without
+       mismatch.
+     - minor
+     - The datasheet gives the ignored pulse as the rows' 5 ns pulse (4 ns
+       flat top and 1 ns edges) and states the margin.
+     - rows pd_filter_ignores_5ns and pd_filter_takes_50ns at every corner,
+       without mismatch
+   * - K4
+     - The wake cell said its gate capacitors are in inversion over the whole
+       swing (13% lower near the trip at ss, 0 C) and gave the trip as 0.49
+       to 0.56 of VDD (0.488 at slow), and the wake testbench printed volts
+       under a name ending in pct.
+     - minor
+     - Comments reworded, and the measure renamed timer_trip_v.
+     - reading of the wake cell and testbench

@@ -121,7 +121,7 @@ The period at 10 pF falls slightly as VDD rises, at every corner. The supply row
 
 While PD is high, the divider is opened at the top, so every tap falls to VSS. Every bias is switched off, SENSE is held at VSS, the latch is held in the charge state and OUT is low. IB still flows into its pin and returns to VSS. The supply current in power-down is given by the powerdown_current row in the results above (fast, 1.3 V, 70 C).
 
-Inside the macro PD is stretched, and the stretched power-down PDI comes from the stretch node alone through a Schmitt trigger, so a PD pulse either starts a whole stretch or leaves the macro running. When PDI falls, the conveyor's start-up aid pushes its slow bias nodes until a copy of the input pair's bias diode shows that the pair bias has arrived, and then switches itself off. Two RC timers of res_high_po and lvt gate capacitors start at the same moment. The shorter one holds SENSE at VSS while the conveyor settles, with Z+ running into the hold switch, and the longer one raises READY. The output gate takes READY only while the latch is in its charge state, so OUT starts at the first rising edge of the latch after READY and every OUT pulse is a whole half period. At 10 pF the first ramp from 0 V reaches the upper tap after READY, so the first edge of OUT is the end of that ramp. At 2 pF the loop is already running when READY rises, and OUT starts within a period of it.
+Inside the macro PD is stretched, and the stretched power-down PDI comes from the stretch node alone through a Schmitt trigger, so a PD pulse either starts a whole stretch or leaves the macro running. When PDI falls, the conveyor's start-up aid pushes its slow bias nodes until a copy of the input pair's bias diode shows that the pair bias has arrived, and then switches itself off. Two RC timers of res_high_po and lvt gate capacitors start at the same moment. The shorter one holds SENSE at VSS, with Z+ running into the hold switch, so that at large sensor capacitance the first charge ramp ends after READY. The longer one raises READY once the conveyor has settled. The output gate takes READY only while the latch is in its charge state, so OUT starts at the first rising edge of the latch after READY and every OUT pulse is a whole half period. At 10 pF the first ramp from 0 V reaches the upper tap after READY, so the first edge of OUT is the end of that ramp. At 2 pF the loop is already running when READY rises, and OUT starts within a period of it.
 
 | Figure | typical | slow | fast | fast_rc_high |
 |---|---|---|---|---|
@@ -134,9 +134,18 @@ Inside the macro PD is stretched, and the stretched power-down PDI comes from th
 
 The stretch, hold and READY times come from the wake testbench on the tree of commit 6dad6f4 and the first edges from the wakeup testbench on the tree of commit 61542f0, with the extracted conveyor (`signoff sim signoff/pitcap.toml wake|wakeup --corner NAME --samples 0 [--at csense=2p|20p]`). The crossings note gives the same figures at the five crossings of the ranges, where the latest first edge at 10 pF is 18.67 us (tt, 1.2 V, 27 C with res and cap high) and the worst second period at 2 pF 0.74% (ss, 1.1 V, 0 C with res and cap low). No row judges 20 pF, where the first edge comes after 20 us at every corner because the first ramp from 0 V alone takes 14 to 20 us.
 
+Between 2 and 10 pF the first edge does not grow steadily with the sensor. Above a crossover capacitance the first ramp after the hold ends after READY and OUT starts on it. Just below the crossover the ramp ends shortly before READY, and the gate waits a whole period for the next edge. At slow and fast_rc_high that wait takes the first edge past 20 us, which no row judges (pending item first_edge_mid_range):
+
+| Sensor | 5 pF | 5.5 pF | 6 pF | 6.3 pF | 6.5 pF | 7 pF | 7.5 pF | 7.8 pF | 8 pF |
+|---|---|---|---|---|---|---|---|---|---|
+| slow | 17.89 us | | 19.41 us | | 20.17 us | 20.92 us | 21.68 us | 16.59 us | 16.77 us |
+| fast_rc_high | | 18.94 us | 19.75 us | 20.23 us | | 16.09 us | | | |
+
+These are the latest first edges over the four releases of the wakeup testbench (`signoff sim signoff/pitcap.toml wakeup --corner NAME --samples 0 --at csense=C`, extracted conveyor, tree of commit ae10b29). At typical, 7 pF gives 13.98 us. If your sensor lies in this range, you must allow up to 22 us at the slow corner, or wait for the second rising edge of OUT.
+
 The wakeup testbench releases PD at 5 us, then enters power-down for 100 ns, 4 us and 60 us while the loop runs, and judges the latest first edge, the worst second full period and the narrowest of the first two OUT pulses over the four releases, at 2 pF and at 10 pF. It ends with a PD pulse of 2 ns, which must leave the period unchanged. The results table gives these rows at every corner.
 
-PD pulses of 5 ns or shorter are ignored and change the period by at most 0.12% (wake_short_pulse rows, 2 ns pulse). A pulse of 50 ns or longer always powers the macro down and gives a whole wake-up, whatever the phase of the ramp. Between the two, a pulse either is ignored or counts as a whole power-down, depending on the corner (the shortest that counts is 8 ns at fast and 50 ns at slow in the wake testbench). Rows pd_filter_ignores_5ns and pd_filter_takes_50ns hold both limits at every corner.
+PD pulses up to the rows' 5 ns pulse (a 4 ns flat top with 1 ns edges) are ignored, and the 2 ns pulse of the wakeup testbench changes the period by at most 0.12% (wake_short_pulse rows). The margin is small at fast: there a 6 ns flat top already counts, without mismatch. A pulse of 50 ns or longer always powers the macro down and gives a whole wake-up, whatever the phase of the ramp. Between the two, a pulse either is ignored or counts as a whole power-down, depending on the corner (the shortest that counts is 8 ns at fast and 50 ns at slow in the wake testbench). Rows pd_filter_ignores_5ns and pd_filter_takes_50ns hold both limits at every corner.
 
 A supply detector holds the macro in power-down while VDD is below its trip, so a supply ramp with PD held low is a release like a falling PD, and PD may sit at either level while the supply ramps. The detector releases the macro as VDD rises through 0.90 to 1.02 V over the corners and crossings, so at 1.1 V it has always released, and it has 30 to 37 mV of hysteresis. It draws 0.15 to 0.21 uA at 1.2 V while running and picoamps in power-down. On a slow ramp the macro is released before the supply has reached its final value, and OUT may start while VDD still rises. Those periods follow the moving taps (about 6 to 8% short on a 100 us ramp to 1.3 V at fast and fast_rc_high), so count periods only once the supply has reached its final value. The powerup rows judge ramps of 10 us and 100 us from 0 V at every corner, with edges counted from the end of the ramp: the first edge comes at most 17.84 us after the end of the ramp (slow, 10 us ramp) and the second full period is within 0.16% (`signoff sim signoff/pitcap.toml powerup --corner NAME --samples 0`, extracted conveyor, on the tree of commit ae10b29). `make powerup-slow-ramp` runs a 1 ms ramp at typical. The note on the supply detector gives its trips and currents at every crossing.
 

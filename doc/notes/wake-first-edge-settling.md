@@ -12,4 +12,8 @@ Three changes to the aid's pulls were simulated at the nine corners and crossing
 
 ## Fix
 
-SENSE is now held at VSS after release by a stacked switch in the steer block, for a hold of about 0.53 of the wake timer, while Z+ runs into the switch and the conveyor settles. At 10 pF the first ramp, and so the first edge, then comes after the timer ends, while at 2 pF the loop runs from the end of the hold and OUT starts at the first rising edge after the timer. The hold and the timer are two RCs of the same devices, so their ratio holds at every corner. The sizes (timer 12.4 us and hold 6.6 us after the stretch, at typical) came from the window that each corner and crossing leaves between the two limits. Results of the wakeup testbench with these sizes are in the crossings note.
+SENSE is now held at VSS after release by a stacked switch in the steer block, for a hold of about 0.53 of the wake timer, while Z+ runs into the switch. The hold does not wait for the conveyor to settle: at 2 pF an OUT armed at the end of the hold gave first periods 2.7% and 1.8% off at slow (review case K2), so the timer still hides the settling. At 10 pF the first ramp, and so the first edge, then comes after the timer ends, while at 2 pF the loop runs from the end of the hold and OUT starts at the first rising edge after the timer. The hold and the timer are two RCs of the same devices, so their ratio holds at every corner. The sizes (timer 12.4 us and hold 6.6 us after the stretch, at typical) came from the window that each corner and crossing leaves between the two limits. Results of the wakeup testbench with these sizes are in the crossings note.
+
+## Open case: sensors between 6 and 8 pF
+
+For a sensor whose first ramp after the hold reaches the upper tap just before READY, the gate waits a whole period (design review case K1). The wakeup testbench (`signoff sim signoff/pitcap.toml wakeup --corner NAME --samples 0 --at csense=C`, extracted conveyor, on the tree of commit ae10b29) gave first edges of 17.89, 19.41, 20.92, 21.68 and 16.77 us at slow for 5, 6, 7, 7.5 and 8 pF, and 18.94, 20.23 and 16.09 us at fast_rc_high for 5.5, 6.3 and 7 pF. The worst first edge there is READY plus the period at the crossover capacitance. Moving the crossover down to about 6 pF needs READY near 14.6 us at slow, a timer about 9% shorter with a slightly longer hold. The start-up windows above put the 2 pF second period at about 1.2% at ff, 1.1 V, 70 C and 1.5% at ss, 1.1 V, 0 C with res low for that timer, because the RC timer is shortest with low-resistance poly while the conveyor's settling does not follow the resistor corner. A faster-settling conveyor, or an arming rule that uses the latch's own period, would close the case. It stands in the pending list as first_edge_mid_range.
