@@ -141,7 +141,7 @@ Between 2 and 10 pF the first edge does not grow steadily with the sensor. Above
 | slow | 17.89 us | | 19.41 us | | 20.17 us | 20.92 us | 21.68 us | 16.59 us | 16.77 us |
 | fast_rc_high | | 18.94 us | 19.75 us | 20.23 us | | 16.09 us | | | |
 
-These are the latest first edges over the four releases of the wakeup testbench (`signoff sim signoff/pitcap.toml wakeup --corner NAME --samples 0 --at csense=C`, extracted conveyor, tree of commit ae10b29). At typical, 7 pF gives 13.98 us. If your sensor lies in this range, you must allow up to 22 us at the slow corner, or wait for the second rising edge of OUT.
+These are the latest first edges over the four releases of the wakeup testbench (`signoff sim signoff/pitcap.toml wakeup --corner NAME --samples 0 --at csense=C`, extracted conveyor, tree of commit ae10b29). At typical, 7 pF gives 13.98 us. If your sensor lies in this range, allow up to 22 us for the first edge at the slow corner.
 
 The wakeup testbench releases PD at 5 us, then enters power-down for 100 ns, 4 us and 60 us while the loop runs, and judges the latest first edge, the worst second full period and the narrowest of the first two OUT pulses over the four releases, at 2 pF and at 10 pF. It ends with a PD pulse of 2 ns, which must leave the period unchanged. The results table gives these rows at every corner.
 
