@@ -27,7 +27,7 @@ xwells VDD VSS y x ccii_wells
 xcomplo VDD VSS vbn vl SENSE lo pdi pdb comparator
 xcomphi VDD VSS vbn SENSE vh hi pdi pdb comparator
 
-* power-down stretch and wake timer, latch, power-down logic and output buffer
+* power-down stretch, SENSE hold and wake timer, latch, power-down logic and output buffer
 xwake VDD VSS PD low pdi pdb hold ready wake
 xcontrol VDD VSS pdi ready lo hi chg chgb clamp pdb OUT control
 xsteer VDD VSS zp zn SENSE vl chg chgb clamp hold steer

@@ -41,8 +41,8 @@ XPRETIMER TIMER PDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 * discharge them through res_high_po after release
 * Each node falls from VDD through its resistor to a switch at VSS, so it takes R C ln(VDD/Vtrip)
 * at any supply. The capacitors are lvt gates, so the MIM corner does not move the times. Their
-* capacitance is about 13% lower near the trip than at VDD at ss, 0 C. Both timers use the same devices, so the hold stays about 0.53
-* of the timer at every corner.
+* capacitance is about 13% lower near the trip than at VDD at ss, 0 C. Both timers use the same
+* devices, so the hold stays about 0.53 of the timer at every corner.
 XRHOLD HOLDT HOLDD VSS sky130_fd_pr__res_high_po w=0.35 l=2000
 XSWHOLD HOLDD PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCHOLD VSS HOLDT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=33 l=20 ad=9.57 as=9.57 pd=66.58 ps=66.58
