@@ -27,7 +27,7 @@ xwells vdd 0 y x ccii_wells
 vchg chg 0 {charging*vdd}
 vchgb chgb 0 {(1-charging)*vdd}
 vclamp clamp 0 0
-xsteer vdd 0 zp zn sense vl chg chgb clamp steer
+xsteer vdd 0 zp zn sense vl chg chgb clamp clamp steer
 rsense sense held 1k noisy=0
 vsense held 0 {0.625*vdd}
 

@@ -28,7 +28,7 @@ xwells vdd 0 y x ccii_wells
 vchg chg 0 pulse({vdd} 0 {rampup} 1n 1n {rampdown-1n} {cycle})
 vchgb chgb 0 pulse(0 {vdd} {rampup} 1n 1n {rampdown-1n} {cycle})
 vclamp clamp 0 0
-xsteer vdd 0 zp zn sense vl chg chgb clamp steer
+xsteer vdd 0 zp zn sense vl chg chgb clamp clamp steer
 
 * SENSE driven along the loop's own ramp through the sensor's 1 kohm
 rsense sense held 1k
