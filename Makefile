@@ -22,9 +22,10 @@ signoff: layout
 crossings:
 	bash sweeps/crossings.sh
 
-# Sweep the supply detector alone up and down at the crossings, outside the sign-off
+# Sweep the supply detector alone up and down at the corners and the passive crossings
 detector-trips:
-	bash sweeps/detector_trips.sh
+	signoff sim signoff/pitcap.toml detector --corner typical,slow,fast,fast_rc_high --samples 0 --out build/detector-trips | tee build/detector-trips.log
+	signoff sim sweeps/crossings.toml detector --corner slow_rc_low,typical_rc_low,typical_rc_high --samples 0 --out build/detector-trips-crossings | tee -a build/detector-trips.log
 
 # Run the power-up bench with a 1 ms supply ramp at typical, outside the sign-off
 powerup-slow-ramp: layout

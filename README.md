@@ -131,7 +131,7 @@ You need ngspice 45, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT
 | `make layout` | draws the conveyor into `build/layout/ccii.gds` |
 | `make crossings` | runs the block benches at the crossings of the ranges into `build/crossings/`, outside the sign-off |
 | `make powerup-slow-ramp` | runs the power-up bench with a 1 ms supply ramp at typical |
-| `make detector-trips` | sweeps the supply detector alone up and down at the crossings, outside the sign-off |
+| `make detector-trips` | runs the detector testbench, the supply detector alone swept up and down, at the corners and the crossings of passives against transistors |
 | `make model-inl` | runs the period model over 2 to 20 pF in 1 pF steps at typical |
 | `make model-temperature` | runs the model bench at 0, 35 and 70 C at typical |
 | `make model-mismatch` | runs the model bench on 10 mismatch samples at typical |
@@ -149,7 +149,7 @@ You need ngspice 45, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT
 | `doc/design_review.rst` | the cases found in review and what covers each |
 | `doc/notes/` | one note for each design failure met so far, with its cause and fix |
 | `layout/ccii.tcl` | the Magic script that draws the conveyor |
-| `sweeps/` | the crossings of the ranges, as extra corners and a script that runs the block benches there, the detector's trip sweep, and the model's mismatch configuration |
+| `sweeps/` | the crossings of the ranges, as extra corners and a script that runs the block benches there, and the model's mismatch configuration |
 | `model/` | the period model, its bench and its sweep over the sensor range |
 | `doc/datasheet.md` | the datasheet |
 | `doc/plot_datasheet.py` | draws the datasheet's period, supply and wake-up plots from a sign-off run's logs |

@@ -42,19 +42,17 @@ At a supply below the thresholds every transistor is off, and the load alone hol
 
 ## Trips and currents
 
-You can rerun this table with `make detector-trips`, which runs `sweeps/detector_trips.sh`. The script writes one plain ngspice deck for each crossing into `build/detector-trips/`, with the kit header that the sign-off's run.sp carries and a `.spiceinit` that sets `ngbehavior=hsa`, `ng_nomodcheck` and `num_threads=1`. Each deck holds the detector alone (schematic), sweeps VDD from 0 to 1.3 V and back over 2 ms each way with PD low, and then holds PD high at 1.3 V. A trip is the supply at which LOW crosses VDD/2. The figures below come from that run on the tree of commit a88219d.
+You can rerun this table with `make detector-trips`, which runs the detector testbench (`benches/detector.sp`) through `signoff sim` at the four corners and the three crossings of passives against transistors. The deck holds the detector alone (schematic), sweeps VDD from 0 to 1.3 V and back over 2 ms each way with PD low, and then holds PD high at the corner's supply. A trip is the supply at which LOW crosses VDD/2. The figures below come from that run, with the detector as in commit a88219d.
 
-| Crossing | Process, temperature, R and C | Rising trip | Falling trip | Hysteresis | Current at 1.2 V | Current at 1.3 V | Power-down at 1.3 V |
+| Corner or crossing | Process, temperature, R and C | Rising trip | Falling trip | Hysteresis | Current at 1.2 V | Current at 1.3 V | Power-down at the corner's supply |
 |---|---|---|---|---|---|---|---|
-| slow | ss, 0 C, high | 0.998 V | 0.961 V | 37 mV | 160 nA | 174 nA | 14 pA |
-| slow_rc_low | ss, 0 C, low | 1.021 V | 0.984 V | 37 mV | 211 nA | 231 nA | 14 pA |
-| ss, R and C typical | ss, 0 C, typical | 1.008 V | 0.971 V | 37 mV | 181 nA | 198 nA | 14 pA |
-| typical | tt, 27 C, typical | 0.977 V | 0.946 V | 31 mV | 174 nA | 190 nA | 14 pA |
-| typical_rc_low | tt, 27 C, low | 0.990 V | 0.958 V | 32 mV | 203 nA | 222 nA | 14 pA |
-| typical_rc_high | tt, 27 C, high | 0.968 V | 0.937 V | 31 mV | 154 nA | 167 nA | 14 pA |
+| slow | ss, 0 C, high | 0.998 V | 0.961 V | 37 mV | 160 nA | 174 nA | 12 pA |
+| slow_rc_low | ss, 0 C, low | 1.021 V | 0.984 V | 37 mV | 211 nA | 231 nA | 12 pA |
+| typical | tt, 27 C, typical | 0.977 V | 0.946 V | 31 mV | 174 nA | 190 nA | 13 pA |
+| typical_rc_low | tt, 27 C, low | 0.990 V | 0.958 V | 32 mV | 203 nA | 222 nA | 13 pA |
+| typical_rc_high | tt, 27 C, high | 0.968 V | 0.937 V | 31 mV | 154 nA | 167 nA | 13 pA |
 | fast | ff, 70 C, low | 0.921 V | 0.889 V | 32 mV | 195 nA | 212 nA | 17 pA |
 | fast_rc_high | ff, 70 C, high | 0.897 V | 0.867 V | 30 mV | 147 nA | 160 nA | 17 pA |
-| ff, R and C typical | ff, 70 C, typical | 0.908 V | 0.876 V | 31 mV | 167 nA | 181 nA | 17 pA |
 
 The trips do not depend on the final supply, so the supply crossings (slow at 1.3 V, fast at 1.1 V) share the rows of their process corner. The highest rising trip, 1.021 V at slow_rc_low, leaves 79 mV to the lowest operating supply of 1.1 V. The lowest falling trip, 0.867 V at fast_rc_high, lies 57 mV above the lowest supply at which the oscillator still runs at ff, 70 C.
 
