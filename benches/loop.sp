@@ -19,9 +19,12 @@ xbias vdd 0 ib pd pdb ibc ibs vbn bias
 xdivider vdd 0 pdb y vl vh divider
 
 * conveyor and its well junctions, with the loop broken between X and XF
-xdut vdd 0 ibc ibs y x xf zp zn pd pdb ccii
+xdut vdd 0 ibc ibs y x xf zp zn pd pdb chop vbn ccii
 xrx x 0 rx
 xwells vdd 0 y xf ccii_wells
+
+* chopper held in one state for each small-signal run
+vchop chop 0 dc {vdd}
 vinject x xf dc 0 ac 0
 iinject 0 xf dc 0 ac 0
 
@@ -37,13 +40,10 @@ czn zn 0 {csense}
 .control
 save v(xf) i(vinject)
 
-* voltage injection
+* chop high: voltage injection, then current injection
 alter vinject acmag=1
 ac dec 20 10 100meg
 let vsent = v(xf)
-let ireturn = i(vinject)
-
-* current injection
 alter vinject acmag=0
 alter iinject acmag=1
 ac dec 20 10 100meg
@@ -54,11 +54,45 @@ let ti = -i(vinject) / (1 + i(vinject))
 let loopgain = (tv * ti - 1) / (tv + ti + 2)
 let gain_db = db(loopgain)
 let phase_deg = cph(loopgain) * 180 / pi
-let dc_gain_db = gain_db[0]
 meas ac unity_hz when gain_db=0 cross=1
 meas ac phase_unity find phase_deg at=unity_hz
-let unity_gain_mhz = unity_hz / 1e6
-let phase_margin_deg = 180 + phase_unity
-print dc_gain_db unity_gain_mhz phase_margin_deg
+let margin = 180 + phase_unity
+let dc_gain = gain_db[0]
+
+* chop low, the same two runs
+alter vchop dc=0
+alter iinject acmag=0
+alter vinject acmag=1
+ac dec 20 10 100meg
+let vsent = v(xf)
+alter vinject acmag=0
+alter iinject acmag=1
+ac dec 20 10 100meg
+let tv = -(ac3.vsent + 1) / ac3.vsent
+let ti = -i(vinject) / (1 + i(vinject))
+let loopgain = (tv * ti - 1) / (tv + ti + 2)
+let gain_db = db(loopgain)
+let phase_deg = cph(loopgain) * 180 / pi
+meas ac unity_hz when gain_db=0 cross=1
+meas ac phase_unity find phase_deg at=unity_hz
+let margin = 180 + phase_unity
+let dc_gain = gain_db[0]
+
+* each chop state, and the worse of the two
+let phase_margin_high_deg = ac2.margin
+let phase_margin_low_deg = ac4.margin
+let phase_margin_deg = phase_margin_high_deg
+if phase_margin_low_deg < phase_margin_deg
+  let phase_margin_deg = phase_margin_low_deg
+end
+let dc_gain_db = ac2.dc_gain
+if ac4.dc_gain < dc_gain_db
+  let dc_gain_db = ac4.dc_gain
+end
+let unity_gain_mhz = ac2.unity_hz / 1e6
+if ac4.unity_hz / 1e6 > unity_gain_mhz
+  let unity_gain_mhz = ac4.unity_hz / 1e6
+end
+print dc_gain_db unity_gain_mhz phase_margin_high_deg phase_margin_low_deg phase_margin_deg
 .endc
 .end

@@ -20,7 +20,7 @@ vpdb pdb 0 {vdd}
 * bias, taps, conveyor and RX as at the top level
 xbias vdd 0 ib pd pdb ibc ibs vbn bias
 xdivider vdd 0 pdb y vl vh divider
-xccii vdd 0 ibc ibs y x x zp zn pd pdb ccii
+xccii vdd 0 ibc ibs y x x zp zn pd pdb chg vbn ccii
 xrx x 0 rx
 xwells vdd 0 y x ccii_wells
 

@@ -1,5 +1,5 @@
 * ccii
-.subckt ccii VDD VSS IBC IBS Y X XF ZP ZN PD PDB
+.subckt ccii VDD VSS IBC IBS Y X XF ZP ZN PD PDB CHOP VBN
 
 * input pair bias
 * W=20 L=20 on MR, M1 and M2 for threshold match, referred to Y by gm/gmb of about 3.6
@@ -8,6 +8,12 @@ XMR IBC IBC VSS Y sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40
 * bulk-driven pair
 XM1 D1 IBC VSS Y sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XM2 D2 IBC VSS XF sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* chopper clock, buffered so that the switch gates do not load the latch
+XCKBP CB CHOP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XCKBN CB CHOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XCKAP CA CB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XCKAN CA CB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * loads with crossed bodies
 * W/L=20 keeps Vsg, the forward bias of each load's body junction, under 0.4 V at the slow corner.
@@ -19,21 +25,45 @@ XM4 D2 G34 S4 D1 sky130_fd_pr__pfet_01v8_lvt w=40 l=2 as=11.6 ad=11.6 ps=80.58 p
 XR1 D1 G34 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XR2 D2 G34 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 
-* second stage
-* M9 to M11 are half-size copies of M3 with twice its degeneration, so they carry half its current.
-XRS9 VDD R9 VSS sky130_fd_pr__res_high_po w=0.35 l=2000
-XM9 S9 D1 R9 G34 sky130_fd_pr__pfet_01v8_lvt w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
-XM9C N78 D1 S9 G34 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
-XRS10 VDD R10 VSS sky130_fd_pr__res_high_po w=0.35 l=2000
-XM10 S10 D2 R10 G34 sky130_fd_pr__pfet_01v8_lvt w=40 l=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
-XM10C X3 D2 S10 G34 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
-* RS7 and RS8 drop about 0.1 V and cut the mirror's share of the offset by about 4
-XRS7 E7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XM7 S7 N78 E7 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XM7C N78 N78 S7 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XRS8 E8 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-XM8 S8 N78 E8 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XM8C X3 N78 S8 VSS sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* second stage, an NMOS pair into a PMOS mirror
+* The mirror devices carry the current density of M14, so the diode node NL sits near X3 at every
+* supply. The stage then needs almost no input to hold X3, and a swap moves little charge.
+* RT between the two sources divides the pair's gm by about 2.5 and widens its input range, with
+* no drop in balance, so the tails keep their headroom at 1.1 V.
+XMT1 T9 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMT2 T10 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRT T9 T10 VSS sky130_fd_pr__res_high_po w=0.35 l=2000
+XM9 Q9 G9 T9 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XM10 Q10 G10 T10 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XM7 Q7 NL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=14 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM8 Q8 NL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=14 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* second-stage chopper, the pair's gates swap between D1 and D2, and the pair and the mirror
+* between NL and X3, so their offsets change sign with CHOP while D1 always reaches NL
+XSG9A G9 CA D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSG9AP G9 CB D1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSG10A G10 CA D2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSG10AP G10 CB D2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSG9B G9 CB D2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSG9BP G9 CA D2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSG10B G10 CB D1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSG10BP G10 CA D1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSQ9A Q9 CA NL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSQ9AP Q9 CB NL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSQ10A Q10 CA X3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSQ10AP Q10 CB X3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSQ9B Q9 CB X3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSQ9BP Q9 CA X3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSQ10B Q10 CB NL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSQ10BP Q10 CA NL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSQ7A Q7 CA NL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSQ7AP Q7 CB NL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSQ8A Q8 CA X3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSQ8AP Q8 CB X3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSQ7B Q7 CB X3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSQ7BP Q7 CA X3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XSQ8B Q8 CB NL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSQ8BP Q8 CA NL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * pull-down drive, in phase with X3
 XRS11 VDD R11 VSS sky130_fd_pr__res_high_po w=0.35 l=2000
@@ -61,7 +91,8 @@ XM16 X VC A VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd
 * quarter-size copy of M12, about 25 nA of class-AB idle current
 XM18 X NAB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * W=L=10 holds the phase margin near 58 deg at ss, 0 C, 1.3 V, where the loop is fastest
-XCC X3 X sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCC XC X3 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XRZ XC X VSS sky130_fd_pr__res_high_po w=0.35 l=700
 
 * Z+ replica
 XM21 ZP X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -84,7 +115,7 @@ XM30 ZN T P2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd
 * start-up aid
 * AID is set by PD and cleared once MRS, an 8/20 copy of MR in the same p-well, sinks more than
 * the 50 nA sense leg of the bias block. By sizing that happens short of the final IBC, where
-* MRS would carry 80 nA. While AID is high, resistor-limited currents pull IBC, NAB and N78 up
+* MRS would carry 80 nA. While AID is high, resistor-limited currents pull IBC and NAB up
 * and G34 and X3 down. Their size sets only the slew; AID ends on the sensed bias, not on a time.
 XMRS IBS IBC VSS Y sky130_fd_pr__nfet_01v8 w=8 l=20 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XIBSC IBS PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -119,11 +150,9 @@ XAIDPN AIDP AIDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 p
 XAIS AI AIDN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRAI AI IBC VSS sky130_fd_pr__res_high_po w=0.35 l=500
 
-* push NAB and N78 up, into their diodes
+* push NAB up, into its diode
 XANS AN AIDN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRAN AN NAB VSS sky130_fd_pr__res_high_po w=0.35 l=2000
-XA7S A7 AIDN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XRA7 A7 N78 VSS sky130_fd_pr__res_high_po w=0.35 l=3000
 
 * pull G34 and X3 down
 * Without the G34 pull the rising IBC lifts D1, D2 and G34 above VDD and the loads stay off.
@@ -140,7 +169,7 @@ XS1 IBC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 
 XS2 G34 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XS3 X3 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XS4 VC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XS5 N78 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XS5 NL PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XS6 NAB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XS7 U PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 

@@ -16,8 +16,8 @@
 xbias VDD VSS IB pdi pdb ibc ibs vbn bias
 xdivider VDD VSS pdb y vl vh divider
 
-* conveyor, feedback input tied to X here so a bench can break it
-xccii VDD VSS ibc ibs y x x zp zn pdi pdb ccii
+* conveyor chopped by the latch, feedback input tied to X here so a bench can break it
+xccii VDD VSS ibc ibs y x x zp zn pdi pdb chg vbn ccii
 xrx x VSS rx
 
 * conveyor well junctions, which Magic does not extract

@@ -12,10 +12,8 @@ set devices {
     XDM22 nfet      1    20   {XF VSS XF XF}
     XM3   pfet_lvt  40   2    {D1 G34 S3 D2}
     XM4   pfet_lvt  40   2    {D2 G34 S4 D1}
-    XM9   pfet_lvt  40   4    {S9 D1 R9 G34}
-    XM9C  pfet_lvt  40   0.5  {N78 D1 S9 G34}
-    XM10  pfet_lvt  40   4    {S10 D2 R10 G34}
-    XM10C pfet_lvt  40   0.5  {X3 D2 S10 G34}
+    XM9   nfet_lvt  8    2    {Q9 G9 T9 VSS}
+    XM10  nfet_lvt  8    2    {Q10 G10 T10 VSS}
     XM11  pfet_lvt  20   2    {NAB D2 R11 G34}
     XM15  pfet_lvt  2    1    {VC VC P15 VDD}
     XM21  pfet_lvt  8    4    {ZP X3 VDD VDD}
@@ -25,10 +23,8 @@ set devices {
     XM25  pfet_lvt  16   1    {T VC B VDD}
     XS2   pfet      0.42 0.5  {G34 PDB VDD VDD}
     XS3   pfet      0.42 0.5  {X3 PDB VDD VDD}
-    XM7   nfet      4    4    {S7 N78 E7 VSS}
-    XM7C  nfet      16   1    {N78 N78 S7 VSS}
-    XM8   nfet      4    4    {S8 N78 E8 VSS}
-    XM8C  nfet      16   1    {X3 N78 S8 VSS}
+    XM7   pfet_lvt  1    14   {Q7 NL VDD VDD}
+    XM8   pfet_lvt  1    14   {Q8 NL VDD VDD}
     XM12  nfet      8    8    {NAB NAB VSS VSS}
     XM19  nfet_lvt  1.6  16   {VC U VSS VSS}
     XM19S nfet      3.6  8    {VC NAB VSS VSS}
@@ -41,23 +37,23 @@ set devices {
     XM30  nfet_lvt  8    1    {ZN T P2 VSS}
     XS1   nfet      0.42 0.5  {IBC PD VSS VSS}
     XS4   nfet      0.42 0.5  {VC PD VSS VSS}
-    XS5   nfet      0.42 0.5  {N78 PD VSS VSS}
+    XS5   pfet      0.42 0.5  {NL PDB VDD VDD}
     XS6   nfet      0.42 0.5  {NAB PD VSS VSS}
     XS7   nfet      0.42 0.5  {U PD VSS VSS}
     XRS3  res       0.35 1000 {VDD S3}
     XRS4  res       0.35 1000 {VDD S4}
     XR1   res       0.35 1000 {D1 G34}
     XR2   res       0.35 1000 {D2 G34}
-    XRS7  res       0.35 1000 {E7 VSS}
-    XRS8  res       0.35 1000 {E8 VSS}
-    XRS9  res       0.35 2000 {VDD R9}
-    XRS10 res       0.35 2000 {VDD R10}
     XRS11 res       0.35 2000 {VDD R11}
     XRC   res       0.35 3300 {VRC P15}
     XRB   res       0.35 100  {T U}
     XRDL  res       0.35 500  {VSS VSS}
     XRDR  res       0.35 500  {VSS VSS}
-    XCC   cap       10   10   {X3 X}
+    XCC   cap       18   18   {XC X3}
+    XRZ   res       0.35 700  {XC X}
+    XMT1  nfet      1    2    {T9 VBN VSS VSS}
+    XMT2  nfet      1    2    {T10 VBN VSS VSS}
+    XRT   res       0.35 2000 {T9 T10}
     XMRS  nfet      8    20   {IBS IBC VSS Y}
     XSRC  pfet      1    0.5  {VRC PD VDD VDD}
     XIBSC pfet      0.42 0.5  {IBS PDB VDD VDD}
@@ -79,14 +75,40 @@ set devices {
     XAIDPN nfet     0.42 0.15 {AIDP AIDN VSS VSS}
     XAIS  pfet      1    0.5  {AI AIDN VDD VDD}
     XANS  pfet      1    0.5  {AN AIDN VDD VDD}
-    XA7S  pfet      1    0.5  {A7 AIDN VDD VDD}
     XAGS  nfet      1    0.5  {AG AIDP VSS VSS}
     XAXS  nfet      1    0.5  {AX AIDP VSS VSS}
     XRAI  res       0.35 500  {AI IBC}
     XRAN  res       0.35 2000 {AN NAB}
-    XRA7  res       0.35 3000 {A7 N78}
     XRAG  res       0.35  4000 {G34 AG}
     XRAX  res       0.35  8000 {X3 AX}
+    XCKBP pfet      0.84 0.15 {CB CHOP VDD VDD}
+    XCKBN nfet      0.42 0.15 {CB CHOP VSS VSS}
+    XCKAP pfet      0.84 0.15 {CA CB VDD VDD}
+    XCKAN nfet      0.42 0.15 {CA CB VSS VSS}
+    XSG9A nfet_lvt 0.42 0.15 {G9 CA D1 VSS}
+    XSG9AP pfet_lvt 1 0.35 {G9 CB D1 VDD}
+    XSG10A nfet_lvt 0.42 0.15 {G10 CA D2 VSS}
+    XSG10AP pfet_lvt 1 0.35 {G10 CB D2 VDD}
+    XSG9B nfet_lvt 0.42 0.15 {G9 CB D2 VSS}
+    XSG9BP pfet_lvt 1 0.35 {G9 CA D2 VDD}
+    XSG10B nfet_lvt 0.42 0.15 {G10 CB D1 VSS}
+    XSG10BP pfet_lvt 1 0.35 {G10 CA D1 VDD}
+    XSQ9A nfet_lvt 0.42 0.15 {Q9 CA NL VSS}
+    XSQ9AP pfet_lvt 1   0.35 {Q9 CB NL VDD}
+    XSQ9B nfet_lvt 0.42 0.15 {Q9 CB X3 VSS}
+    XSQ9BP pfet_lvt 1   0.35 {Q9 CA X3 VDD}
+    XSQ10A nfet_lvt 0.42 0.15 {Q10 CA X3 VSS}
+    XSQ10AP pfet_lvt 1   0.35 {Q10 CB X3 VDD}
+    XSQ10B nfet_lvt 0.42 0.15 {Q10 CB NL VSS}
+    XSQ10BP pfet_lvt 1   0.35 {Q10 CA NL VDD}
+    XSQ7A nfet_lvt 0.42 0.15 {Q7 CA NL VSS}
+    XSQ7AP pfet_lvt 1   0.35 {Q7 CB NL VDD}
+    XSQ7B nfet_lvt 0.42 0.15 {Q7 CB X3 VSS}
+    XSQ7BP pfet_lvt 1   0.35 {Q7 CA X3 VDD}
+    XSQ8A nfet_lvt 0.42 0.15 {Q8 CA X3 VSS}
+    XSQ8AP pfet_lvt 1   0.35 {Q8 CB X3 VDD}
+    XSQ8B nfet_lvt 0.42 0.15 {Q8 CB NL VSS}
+    XSQ8BP pfet_lvt 1   0.35 {Q8 CA NL VDD}
 }
 
 # rows from bottom to top, a "|" closes a deep n-well group and a "/" starts a new p-well island in it
@@ -96,14 +118,14 @@ set devices {
 # switch sits beside its resistor. Wiring on IBS delays the end of the start-up aid (about
 # 0.4 us for 90 fF), and X then overshoots at ff with slow passives.
 set rows {
-    {XM7 XM8 XM7C XM8C XM12 XM19S XM18 XM23 XM26 XM27 XM30 XM28 XM29 XM19 XS1 XS4 XS5 XS6 XS7}
+    {XM12 XM19S XM18 XM23 XM26 XM27 XM30 XM28 XM29 XM19 XS1 XS4 XS6 XS7 XCKBN XCKBP XCKAN XCKAP}
     {dnw XDMR1 XMR XM1 / XDM21 XM2 XM2 XDM22 / XM1 XMR XMRS XDM11 | XIBSC XDETP XDETN}
-    {XM3 XM4 XM3 XM4 XM9 XM9C XM10 XM10C XM11 XCC}
+    {XM3 XM4 XM3 XM4 XSG9A XSG9AP XSG10A XSG10AP XSG9B XSG9BP XSG10B XSG10BP XMT1 XM9 XM10 XM10 XM9 XMT2 XSQ9A XSQ9AP XSQ9B XSQ9BP XSQ10A XSQ10AP XSQ10B XSQ10BP XSQ7A XSQ7AP XSQ7B XSQ7BP XSQ8A XSQ8AP XSQ8B XSQ8BP XM7 XM8 XS5 XM11 XCC}
     {XSRC XM15 XM14 XM21 XM24 XM24 XM21 XM14 XM16 XM25 XM25 XM16 XS2 XS3 XAIDP1 XAIDP2 XAIDN1 XAIDN2 XAIDBP1 XAIDBP2 XAIDBN1 XAIDBN2 XAIDNP1 XAIDNP2 XAIDNN1 XAIDNN2 XAIDPP XAIDPN}
-    {XRDL XRS3 XRS4 XRS3 XRS4 XR1 XR2 XR1 XR2 XRS7 XRS8 XRS7 XRS8 XRS9 XRS10 XRS9 XRS10 XRDR XRS11 XRC XRB XAIS XRAI XANS XRAN XAGS XRAG XA7S XRA7 XAXS XRAX}
+    {XRDL XRS3 XRS4 XRS3 XRS4 XR1 XR2 XR1 XR2 XRDR XRS11 XRC XRB XRZ XRT XAIS XRAI XANS XRAN XAGS XRAG XAXS XRAX}
 }
 
-set ports {VDD VSS IBC IBS Y X XF ZP ZN PD PDB}
+set ports {VDD VSS IBC IBS Y X XF ZP ZN PD PDB CHOP VBN}
 
 # resistor segments are about this long
 set segmentLength 100
@@ -205,6 +227,21 @@ foreach {name kind w l nets} $devices {
     dict set netsOf $name $nets
 }
 
+# Chopper clocks take the tracks between VDD and VSS. In alphabetical order CB ran beside D1 and
+# kicked the first-stage output by about 16 mV at every swap through 12 fF.
+set clockNets {CA CB CHOP}
+proc channelOrder {nets} {
+    global clockNets
+    set clocks {}
+    set others {}
+    foreach net $nets {
+        if {$net in $clockNets} { lappend clocks $net } else { lappend others $net }
+    }
+    set at [lsearch $others VSS]
+    if {$at < 0 || [llength $clocks] == 0} { return [concat $others $clocks] }
+    return [concat [lrange $others 0 [expr {$at - 1}]] $clocks [lrange $others $at end]]
+}
+
 # nets that each row's channel carries
 set rowNets {}
 foreach row $rows {
@@ -219,7 +256,7 @@ foreach row $rows {
             }
         }
     }
-    lappend rowNets [lsort -unique $nets]
+    lappend rowNets [channelOrder [lsort -unique $nets]]
 }
 
 # place rows bottom up, each above its own channel

@@ -1,0 +1,33 @@
+# Conveyor: second stage chopped by the latch
+
+## Design
+
+The conveyor's second stage is an NMOS pair (M9, M10) into a PMOS mirror (M7, M8), and it is chopped by CHG. CHG reaches the cell as CHOP and is buffered there into CA and CB, so the switch gates do not load the latch.
+
+| Part | In one state | In the other |
+|---|---|---|
+| gates of M9 and M10 | D1 and D2 | D2 and D1 |
+| drains of M9 and M7 | NL | X3 |
+| drains of M10 and M8 | X3 | NL |
+
+D1 always reaches the diode side NL, so X3 carries the loop error with one sign in both states. The offsets of the pair, its tails and RT, and the mirror change sign with CHOP, and the loop sees each of them as +d in one ramp and -d in the next.
+
+The mirror devices run at about the current density of M14, so the diode node NL sits within about 25 mV of X3 at every corner and supply (+14, +12, -7 and +23 mV at slow, typical, fast and fast_rc_high, extracted). The stage then needs almost no input to hold X3. This removes the supply-dependent offset of the old second stage, whose diode node N78 was referred to VSS while X3 follows VDD: x_offset_shift_mv fell from 0.46 mV to -0.11 mV at typical. RT between the sources of M9 and M10 divides their gm by about 4 with no drop in balance, so the tails keep their headroom at ss, 1.1 V.
+
+Every switch on D1, D2, NL and X3 is a transmission gate with a low-threshold NMOS. At ss, 1.1 V, 0 C those nodes sit near 0.4 to 0.5 V, where a standard NMOS and PMOS are both nearly off.
+
+The first stage (pair, loads) is not chopped. The attempts below show why.
+
+## What failed on the way
+
+Each cut ran with `signoff sim signoff/pitcap.toml BENCH --corner C --samples 0` on a private state of the tree, on the schematic of the conveyor unless it says extracted.
+
+**Chopper around the old second stage (attempt 1 at the whole-amplifier chopper).** The first cut followed the plan. The wells of M1 and M2 swapped between Y and XF, the M9 and M10 current sources swapped under their cascodes, and M7 and M8 swapped under theirs, so that X3 kept its node. The supply bench gave 2.02% at typical and 2.81% at slow, against 0.69% and about 1% without the chopper. A chopper cancels offsets, but the old second stage also needed an input to hold X3 away from N78, and X3 minus N78 runs from -126 mV at 1.1 V to +55 mV at 1.3 V at typical. That need sits after the demodulator, so D1 minus D2 had to turn over at every swap through the slow first stage, and the error of each turn has the same sign in both ramps. The plan's claim that this chopper also cancels the supply-dependent shift of the second stage does not hold, because that shift is a gain term and not an offset.
+
+**Whole amplifier chopped with the new second stage (attempt 2).** The wells swapped and the second stage demodulated at NL and X3, so the loop error changed sign on D1 and D2 at every swap. The supply bench gave 0.33 to 0.36% at 10 pF, but at 2 pF the oscillator ran at 2.9 to 3.3 us instead of 1.63 us with X about 60 mV below Y, on the schematic and extracted alike. After each swap the slow first stage drove the wrong way until it had turned over, and with a half period of 0.7 us the loop never caught up.
+
+**First-stage halves swapped at D1 and D2 (attempt 3).** M1 with M3 and M2 with M4 swapped between D1 and D2, so that the error kept its sign there. With the loads' bodies crossed, each load's n-well carried the first-stage output across the swap and turned D1 and D2 over anyway. With the bodies on their own sources, and with the mirror at the wrong density corrected, the schematic settled at 2 pF. Extracted, the wells of M1 and M2, which swap between Y and XF at every edge, acted with the 0.3 Mohm tap of Y as a switched-capacitor path. At 2 pF the loop took 20 to 40 us to settle, Y moved by up to 10 mV, and X sat 4 to 14 mV from Y, with a sign that followed the clock coupling of the wiring (12 fF from CB to D1 in one draw, 2.7 fF from CB to W2 in the next). A quarter-size pair (W=10, L=10) shortened the settling to about 35 us, still over the wake-up budget. This chopper is not in the cell, and the first stage's random offset remains.
+
+**Mirror at the wrong current density.** With the mirror at W=1, L=10, X3 minus NL was -29 mV at typical. Every swap then moved the charge of the drain nodes from NL into X3 with one sign, and at 2 pF the period was 1.72 us and drifting. L=14 fixed it.
+
+**Phase margin after extraction.** With the switches spread over two rows of the layout, the wiring on NL and the drain nodes took the extracted phase margin to 40 degrees. The second stage and its switches now sit in one row. Standard NMOS devices in the gate switches then still cost 18 degrees at ss, 1.1 V, and low-threshold ones restored it. The layout script also puts the chopper clocks on the tracks between VDD and VSS, because in alphabetical order CB ran beside D1 and coupled 12 fF into it.
