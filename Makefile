@@ -3,7 +3,7 @@ SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 
-.PHONY: sim test signoff crossings detector-trips powerup-slow-ramp model-inl model-temperature model-mismatch plots table layout layout-plot clean
+.PHONY: sim test signoff crossings detector-trips powerup-slow-ramp model-inl model-temperature model-mismatch jitter-sources plots table layout layout-plot clean
 
 # Simulate the oscillator at 10 pF, typical corner, and print its period
 sim:
@@ -43,6 +43,11 @@ model-temperature: layout
 # Run the model bench on 10 mismatch samples at typical, each against the oscillator
 model-mismatch: layout
 	signoff sim sweeps/model.toml model --corner typical --samples 10 --out build/model-mismatch | tee build/model-mismatch.log
+
+# Split the period jitter at 10 pF by noise source at typical, unchopped and chopped
+jitter-sources: layout
+	signoff sim signoff/pitcap.toml jitter_sources --corner typical --samples 0 --out build/jitter-sources | tee build/jitter-sources.log
+	$(PYTHON) benches/jitter_sources.py --table build/jitter-sources/spec/jitter_sources/typical | tee -a build/jitter-sources.log
 
 # Redraw the datasheet plots and results table from a whole sign-off run
 # RUN names that run in every title, for example RUN="CI run of commit 1234567".

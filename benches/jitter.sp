@@ -1,6 +1,7 @@
 * pitcap period jitter at 10 pF, estimated from .noise
 * Only the noise of the two output currents is counted. Comparator and tap
-* noise are left out, so the estimate is a lower bound.
+* noise are left out, so the estimate is a lower bound. The jitter_sources
+* bench adds them and splits the estimate by source.
 .include ../cells/bias.spice
 .include ../cells/divider.spice
 .include ../cells/ccii.spice

@@ -135,6 +135,7 @@ You need ngspice 45, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT
 | `make model-inl` | runs the period model over 2 to 20 pF in 1 pF steps at typical |
 | `make model-temperature` | runs the model bench at 0, 35 and 70 C at typical |
 | `make model-mismatch` | runs the model bench on 10 mismatch samples at typical |
+| `make jitter-sources` | splits the period jitter at 10 pF by noise source at typical, with and without the conveyor's chopper, and prints the table of the note on the jitter split |
 
 `make signoff` draws the conveyor and runs both configurations at every corner, as CI does. `make plots RUN="..."` redraws the datasheet's plots from the last whole run (it needs matplotlib), and `make table RUN="..."` rewrites the results tables of the datasheet and of this README, where RUN names that run for the titles. `make layout-plot` redraws `doc/ccii_layout.png` with the klayout Python module. `.ci/run` installs what CI needs, runs `make test`, draws the conveyor, runs `signoff run` on `signoff/pitcap.toml` and `signoff/ccii.toml`, and prints `signoff/pending`.
 
@@ -143,9 +144,9 @@ You need ngspice 45, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written subcircuit a block, and `pitcap.spice`, which wires them |
-| `benches/` | plain ngspice decks, one a row or block, and `measure.py`, the INL, supply and jitter figures taken from their logs |
+| `benches/` | plain ngspice decks, one a row or block, `measure.py`, the INL, supply and jitter figures taken from their logs, and `jitter_sources.py`, the jitter split by noise source |
 | `signoff/` | the sign-off configurations, the locked limits of the specification and `pending`, the open items |
-| `tests/` | unit tests of `measure.py`, of the model and of the datasheet scripts, with their inputs in `tests/cases/`, and the planted faults that sign-off applies to a copy, in `tests/faults/` |
+| `tests/` | unit tests of `measure.py`, of `jitter_sources.py`, of the model and of the datasheet scripts, with their inputs in `tests/cases/`, and the planted faults that sign-off applies to a copy, in `tests/faults/` |
 | `doc/design_review.rst` | the cases found in review and what covers each |
 | `doc/notes/` | one note for each design failure met so far, with its cause and fix |
 | `layout/ccii.tcl` | the Magic script that draws the conveyor |
