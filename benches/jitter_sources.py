@@ -16,22 +16,23 @@ SUM_TOLERANCE = 0.01
 GROUPS = {
     "pair": ("conveyor pair", "XMR XM1 XM2"),
     "loads": ("loads", "XM3 XM4 XRS3 XRS4 XR1 XR2"),
-    "second": ("second stage", "XM9 XM9C XRS9 XM10 XM10C XRS10 XM7 XM7C XRS7 XM8 XM8C XRS8 XM11 XRS11 XM12"),
+    "second": ("second stage", "XM9 XM10 XMT1 XMT2 XRT XM7 XM8 XM11 XRS11 XM12"),
     "outputs": ("output mirrors and replicas",
-                "XM14 XM16 XM18 XCC XM21 XM23 XM24 XM25 XM26 XRB XM27 XM28 XM29 XM30 XSRC XRC XM15 XM19 XM19S"),
+                "XM14 XM16 XM18 XCC XRZ XM21 XM23 XM24 XM25 XM26 XRB XM27 XM28 XM29 XM30 XSRC XRC XM15 XM19 XM19S"),
     "rx": ("RX", ""),
     "bias": ("bias block and divider tap Y", ""),
-    "aid": ("start-up aid, clamps, dummies, wells and bench",
+    "aid": ("start-up aid, clamps, chopper switches, dummies, wells and bench",
             "XMRS XIBSC XDETP XDETN XAIDP1 XAIDP2 XAIDN1 XAIDN2 XAIDBP1 XAIDBP2 XAIDBN1 XAIDBN2 XAIDNP1 "
-            "XAIDNP2 XAIDNN1 XAIDNN2 XAIDPP XAIDPN XAIS XRAI XANS XRAN XA7S XRA7 XAGS XRAG XAXS XRAX "
-            "XS1 XS2 XS3 XS4 XS5 XS6 XS7 XDMR1 XDM11 XDM21 XDM22"),
+            "XAIDNP2 XAIDNN1 XAIDNN2 XAIDPP XAIDPN XAIS XRAI XANS XRAN XAGS XRAG XAXS XRAX "
+            "XS1 XS2 XS3 XS4 XS5 XS6 XS7 XDMR1 XDM11 XDM21 XDM22 XCKBP XCKBN XCKAP XCKAN "
+            "XSG9A XSG9AP XSG9B XSG9BP XSG10A XSG10AP XSG10B XSG10BP XSQ9A XSQ9AP XSQ9B XSQ9BP XSQ10A XSQ10AP XSQ10B XSQ10BP XSQ7A XSQ7AP XSQ7B XSQ7BP XSQ8A XSQ8AP XSQ8B XSQ8BP"),
     "taps": ("divider taps VL and VH", ""),
     "comparators": ("comparators", ""),
 }
 
-# The chopper swaps the pair, the loads and the second stage up to X3. M12 and MR stay outside it.
-CHOPPED = set("XM1 XM2 XM3 XM4 XRS3 XRS4 XR1 XR2 XM9 XM9C XRS9 XM10 XM10C XRS10 "
-               "XM7 XM7C XRS7 XM8 XM8C XRS8 XM11 XRS11".split())
+# The chopper swaps the second stage between its gates and NL and X3. The pair, the loads, M11 and
+# M12 stay outside it.
+CHOPPED = set("XM9 XM10 XMT1 XMT2 XRT XM7 XM8".split())
 
 CONVEYOR_CELLS = {"xrx": "rx", "xbias": "bias", "xdivider": "bias", "xwells": "aid",
                   "xcomplo": "comparators", "xcomphi": "comparators"}

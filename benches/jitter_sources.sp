@@ -16,7 +16,7 @@ vpdb pdb 0 {vdd}
 
 xbias vdd 0 ib pd pdb ibc ibs vbn bias
 xdivider vdd 0 pdb y vl vh divider
-xccii vdd 0 ibc ibs y x x zp zn pd pdb ccii
+xccii vdd 0 ibc ibs y x x zp zn pd pdb vdd vbn ccii
 xrx x 0 rx
 
 * conveyor well junctions, which Magic does not extract

@@ -245,11 +245,14 @@ def test_a_schematic_device_in_no_group_fails(tmp_path):
 def test_the_real_conveyor_has_every_device_in_a_group():
     schematic = js.elements((HERE.parent / "cells" / "ccii.spice").read_text(), "ccii")
     places = {name: js.group_of_cell(name, js.GROUPS) for name, _, _, _ in schematic}
-    assert places["xm1"] == ("pair", True)
+    assert places["xm1"] == ("pair", False)
     assert places["xmr"] == ("pair", False)
+    assert places["xm9"] == ("second", True)
+    assert places["xm7"] == ("second", True)
     assert places["xm12"] == ("second", False)
-    assert places["xm11"] == ("second", True)
+    assert places["xm11"] == ("second", False)
     assert places["xm21"] == ("outputs", False)
+    assert places["xsq9a"] == ("aid", False)
 
 
 # whole run folder
