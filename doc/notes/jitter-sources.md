@@ -2,7 +2,7 @@
 
 The period at 10 pF is two ramps of Q = C (VH - VL), about 3 pC, charged by Z+ and discharged by Z-, each ended by a comparator trip. Noise reaches the period in two ways. A noise current on a ramp changes the charge that the ramp delivers in its time, and a noise voltage at a trip moves the level where the ramp turns. The jitter row of the specification asks for 100 ppm rms. The shot-noise floor of the ramp current, full shot noise 2qI on each ramp, is sqrt(q / 2Q), 164 ppm at typical.
 
-The conveyor will be chopped by the latch over the pair, the loads and the second stage up to X3 (pitcap architecture, Supply row over mismatch). A source inside the chopper reaches both ramp currents with a sign that turns on every edge of CHG, so its slow noise cancels between the two ramps of a period. This note gives the split with and without that chopper, from the present cell.
+A source inside a chopper driven by the latch reaches both ramp currents with a sign that turns on every edge of CHG, so its slow noise cancels between the two ramps of a period. The conveyor in the tree chops only its second stage (note on the conveyor chopper). The first table below was made on the previous conveyor, with the chopped column computed as if the pair, the loads and the second stage were all inside the chopper. The section after it gives the split of the conveyor in the tree.
 
 ## Result
 
@@ -25,6 +25,25 @@ All figures below come from `make jitter-sources` on commit 3c1427d, which runs 
 The ramp-current groups alone (the first seven rows) give 1091 ppm unchopped and 830 ppm chopped at typical. The jitter row's own method, which counts the two output currents as uncorrelated ramps, gives 970 ppm on this bench's spectra at typical (976 slow, 995 fast). The extra 12% comes from slow noise that both ramps share, which that method counts as independent. The two trip groups add 1202 ppm at typical, and the row's figure of 882 to 982 ppm leaves them out.
 
 Note that a group whose devices are all outside the chopper has the same figure in both columns.
+
+## With the second stage chopped
+
+`make jitter-sources` on commit c06ac63 (conveyor extracted, other blocks schematic, typical), where only M7 to M10, their tails and RT sit inside the chopper:
+
+| Source group | Unchopped (ppm) | Chopped (ppm) | Full shot noise of its current (ppm) |
+|---|---|---|---|
+| conveyor pair (M1, M2, MR) | 619 | 619 | 120 |
+| loads (M3, M4, RS3, RS4, R1, R2) | 314 | 314 | 98 |
+| second stage (M7 to M12, tails, RT) | 694 | 461 | 111 |
+| output mirrors and replicas | 255 | 255 | 503 |
+| RX | 79 | 79 | 163 |
+| bias block and divider tap Y | 114 | 114 | 134 |
+| start-up aid, clamps, chopper switches, dummies, wells | 48 | 48 | 78 |
+| divider taps VL and VH, at the comparators | 770 | 770 | |
+| comparators | 924 | 924 | |
+| total | 1581 | 1493 | 164 |
+
+The tails of the new second stage (M9 and M10's VBN units) are its largest sources, mostly 1/f noise, and the chopper removes about half of them. The pair and the loads are outside the chopper in this cell and keep their full figure. RX and the output branches together still give about 270 ppm, above the 100 ppm row, and they carry the ramp current, so neither a chopper nor a filter removes them.
 
 ## Method
 
@@ -85,7 +104,7 @@ The divider taps are not a current source. VL sees about 0.6 Mohm and VH 0.45 Mo
 
 ## Conclusion
 
-The 100 ppm row stays out of reach in this architecture with the chopper. The chopped total is 1461 ppm at typical, 1187 ppm at slow and 1018 ppm at fast.
+The 100 ppm row stays out of reach in this architecture with the chopper. On the previous conveyor, with the whole amplifier counted as chopped, the total is 1461 ppm at typical, 1187 ppm at slow and 1018 ppm at fast. The conveyor in the tree, with only its second stage chopped, gives 1493 ppm at typical. The factors below come from the first table.
 
 RX and the output branches alone give 262 ppm at typical (272 slow, 252 fast), and neither the chopper nor a filter can remove them, because they carry the ramp current. Both already sit below full shot noise of that current. RX's thermal noise is set by its drop of 0.15 VDD and the window of 0.25 VDD, which the specification fixes, and it takes 79 ppm of the 100. The output branches would have to fall from 249 to 61 ppm even if every other group vanished, 16 times less white noise in power. Z+ has about 0.2 V of headroom at 1.1 V, so neither a larger overdrive nor a degeneration resistor can give that. The best figure in this architecture is therefore about 260 ppm at typical, and only if every other group became negligible.
 
