@@ -3,7 +3,7 @@ SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 
-.PHONY: sim test signoff crossings detector-trips powerup-slow-ramp model-inl model-temperature model-mismatch jitter-sources plots table layout layout-plot clean
+.PHONY: sim test signoff supply-yield crossings detector-trips powerup-slow-ramp model-inl model-temperature model-mismatch jitter-sources plots table layout layout-plot clean
 
 # Simulate the oscillator at 10 pF, typical corner, and print its period
 sim:
@@ -17,6 +17,12 @@ test:
 signoff: layout
 	signoff run signoff/pitcap.toml
 	signoff run signoff/ccii.toml
+
+# Run the supply testbench on 40 fixed-seed mismatch dies at typical and 20 at slow, outside the sign-off
+supply-yield: layout
+	signoff sim signoff/pitcap.toml supply --corner typical --samples 40 -j 4 --out build/supply-yield-typical | tee build/supply-yield.log
+	signoff sim signoff/pitcap.toml supply --corner slow --samples 20 -j 4 --out build/supply-yield-slow | tee -a build/supply-yield.log
+	$(PYTHON) benches/yield_summary.py build/supply-yield-typical/spec/supply build/supply-yield-slow/spec/supply | tee -a build/supply-yield.log
 
 # Run the block benches at the crossings of the ranges, outside the sign-off
 crossings:
