@@ -3,7 +3,7 @@ SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 
-.PHONY: sim test signoff crossings detector-trips powerup-slow-ramp model-inl model-temperature model-mismatch plots table layout layout-plot clean
+.PHONY: sim test signoff crossings detector-trips powerup-slow-ramp comparator-offsets model-inl model-temperature model-mismatch plots table layout layout-plot clean
 
 # Simulate the oscillator at 10 pF, typical corner, and print its period
 sim:
@@ -30,6 +30,11 @@ detector-trips:
 # Run the power-up bench with a 1 ms supply ramp at typical, outside the sign-off
 powerup-slow-ramp: layout
 	signoff sim signoff/pitcap.toml powerup --corner typical --at ramp=1m --samples 0 --out build/powerup-slow-ramp | tee build/powerup-slow-ramp.log
+
+# Run the comparator testbench on 20 fixed-seed mismatch samples at typical, outside the sign-off
+comparator-offsets:
+	mkdir -p build
+	signoff sim signoff/pitcap.toml comparator --corner typical --samples 20 -j 2 --out build/comparator-offsets | tee build/comparator-offsets.log
 
 # Run the period model over 2 to 20 pF in 1 pF steps at typical, from one model bench run
 model-inl: layout

@@ -2,6 +2,8 @@
 .include ../cells/bias.spice
 .include ../cells/divider.spice
 .include ../cells/comparator.spice
+.include ../cells/control.spice
+.include ../cells/steer.spice
 .param vdd=1.2
 
 * ramp at the loop's own slope, 0.15 VDD / RX / (C + Cp)
@@ -35,10 +37,10 @@ xdivider vdd 0 pdb ytap vl vh divider
 vibc ibc 0 0
 
 * sensor node for each comparator, ramp through the sensor's 1 kohm
-vramplo ramplo 0 dc {lostart*vdd} pwl(0 {lostart*vdd} {tstart} {lostart*vdd} {tstart+lotime} {loend*vdd})
+vramplo ramplo 0 dc {lostart*vdd} ac 1 pwl(0 {lostart*vdd} {tstart} {lostart*vdd} {tstart+lotime} {loend*vdd})
 rsensorlo ramplo senselo 1k
 csenselo senselo 0 {cfixed}
-vramphi ramphi 0 dc {histart*vdd} pwl(0 {histart*vdd} {tstart} {histart*vdd} {tstart+hitime} {hiend*vdd})
+vramphi ramphi 0 dc {histart*vdd} ac 1 pwl(0 {histart*vdd} {tstart} {histart*vdd} {tstart+hitime} {hiend*vdd})
 rsensorhi ramphi sensehi 1k
 csensehi sensehi 0 {cfixed}
 
@@ -46,16 +48,34 @@ csensehi sensehi 0 {cfixed}
 xlower vddlo 0 vbn vl senselo lo pd pdb comparator
 xupper vddhi 0 vbn sensehi vh hi pd pdb comparator
 
-* OUT loads, wire estimate and a latch input gate on a separate supply
+* OUT loads, wire estimate and a control block behind each comparator
+* Each comparator drives the LO or HI input of its own control block,
+* loaded by a steer block as in the loop, so that the set and reset delays to
+* CHGB are timed on the comparators' own edges. PD holds both latches in the
+* charge state until 50 ns. The lower one is then reset by a short HI pulse
+* at 100 ns, so that LO can set it again when SENSE crosses VL.
 clo lo 0 3f
 chi hi 0 3f
-xlgn lgate lo 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xlgp lgate lo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xhgn hgate hi 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xhgp hgate hi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+.subckt latchrig VDD PD LO HI CHGB params: supply=1.2
+XCTL VDD 0 PD PDB LO HI CHG CHGB CLAMP PDB OUT control
+XSTEER VDD 0 ZP ZN SENSE VL CHG CHGB CLAMP CLAMP steer
+VSENSE SENSE 0 {0.625*supply}
+VVL VL 0 {0.5*supply}
+IZP VDD ZP 1.1u
+IZN ZN 0 1.1u
+COUT OUT 0 1p
+.ends
+vlatchpd latchpd 0 pwl(0 {vdd} 50n {vdd} 60n 0)
+vlatchreset resetsrc 0 pwl(0 0 100n 0 101n {vdd} 200n {vdd} 201n 0)
+xresetn resetmid resetsrc 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xresetp resetmid resetsrc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xresetn2 resetlo resetmid 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xresetp2 resetlo resetmid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xlatchlo vdd latchpd lo resetlo chgblo latchrig supply={vdd}
+xlatchhi vdd latchpd 0 hi chgbhi latchrig supply={vdd}
 
 .control
-save v(senselo) v(sensehi) v(vl) v(vh) v(lo) v(hi) v(mid) i(vsupplylo) i(vsupplyhi)
+save v(senselo) v(sensehi) v(vl) v(vh) v(lo) v(hi) v(mid) v(chgblo) v(chgbhi) i(vsupplylo) i(vsupplyhi)
 
 * results live in the const plot, created before the first analysis
 setplot const
@@ -66,6 +86,10 @@ let tdlo = vector(7)
 let tdhi = vector(7)
 let shiftlo = vector(2)
 let shifthi = vector(2)
+let latchlo = vector(2)
+let latchhi = vector(2)
+let cinlo = vector(8)
+let cinhi = vector(8)
 let idd_idle_ua = 0
 let idd_high_ua = 0
 let idd_upper_idle_ua = 0
@@ -261,6 +285,29 @@ let offset_window_mv = offset_hi_mv - offset_lo_mv
 print offset_lo_mv offset_hi_mv offset_window_mv
 echo "comparator: offsets done"
 
+* input capacitance on each sensor node over the window and its overshoot
+* The sensor node's current at 100 kHz, less the 1 pF of the bench, gives
+* the capacitance that the comparator puts on SENSE at each level.
+let k = 0
+while k < 8
+  let level = 0.45 + 0.05 * k
+  alterparam lostart = $&level
+  alterparam histart = $&level
+  reset
+  ac lin 1 100k 100k
+  let const.cinlo[const.k] = abs(imag(i(vramplo))) / (2 * pi * 1e5) * 1e15 - 1000
+  let const.cinhi[const.k] = abs(imag(i(vramphi))) / (2 * pi * 1e5) * 1e15 - 1000
+  setplot const
+  let k = k + 1
+end
+let cin_lo_min_ff = vecmin(cinlo)
+let cin_lo_span_ff = vecmax(cinlo) - vecmin(cinlo)
+let cin_hi_min_ff = vecmin(cinhi)
+let cin_hi_span_ff = vecmax(cinhi) - vecmin(cinhi)
+let cin_sum_span_ff = vecmax(cinlo + cinhi) - vecmin(cinlo + cinhi)
+print cin_lo_min_ff cin_lo_span_ff cin_hi_min_ff cin_hi_span_ff cin_sum_span_ff
+echo "comparator: input capacitance done"
+
 * delay shift at 10 pF between 1.1 V and 1.3 V, slope and taps scaled
 alterparam csense = 10p
 alterparam lostart = 0.75
@@ -282,12 +329,22 @@ while k < 2
   meas tran crosshi when v(sensehi)=$&vhbefore rise=1
   meas tran outlo when v(lo)=v(mid) rise=1
   meas tran outhi when v(hi)=v(mid) rise=1
+  meas tran chgblo when v(chgblo)=v(mid) td=0.3u fall=1
+  meas tran chgbhi when v(chgbhi)=v(mid) td=0.3u rise=1
   let const.shiftlo[const.k] = (outlo - crosslo) * 1e9
   let const.shifthi[const.k] = (outhi - crosshi) * 1e9
+  let const.latchlo[const.k] = (chgblo - outlo) * 1e9
+  let const.latchhi[const.k] = (chgbhi - outhi) * 1e9
   if outlo < crosslo
     let const.failures = const.failures + 1
   end
   if outhi < crosshi
+    let const.failures = const.failures + 1
+  end
+  if chgblo < crosslo
+    let const.failures = const.failures + 1
+  end
+  if chgbhi < crosshi
     let const.failures = const.failures + 1
   end
   setplot const
@@ -302,6 +359,26 @@ let td_lo_shift_ns = abs(shiftlo[1] - shiftlo[0])
 let td_hi_shift_ns = abs(shifthi[1] - shifthi[0])
 print td_lo_10p_1v1_ns td_lo_10p_1v3_ns td_hi_10p_1v1_ns td_hi_10p_1v3_ns
 print td_lo_shift_ns td_hi_shift_ns
+
+* comparator and latch delays against the 10 pF period
+* Each delay counts twice in a period, because SENSE runs on past the tap for
+* as long again on the way back. The period is that of the bench's ramp with
+* the mean of the delays at both supplies. The shifts keep their signs, so
+* delays that move apart partly cancel as they do in the loop. A latch delay
+* is timed from LO or HI at mid-supply and can come out below zero, because
+* the latch's low-threshold input gates switch before the comparator's edge
+* reaches mid-supply.
+let latch_lo_1v1_ns = latchlo[0]
+let latch_lo_1v3_ns = latchlo[1]
+let latch_hi_1v1_ns = latchhi[0]
+let latch_hi_1v3_ns = latchhi[1]
+let latch_shift_ns = (latchlo[0] - latchlo[1]) + (latchhi[0] - latchhi[1])
+let delay_1v1_ns = shiftlo[0] + latchlo[0] + shifthi[0] + latchhi[0]
+let delay_1v3_ns = shiftlo[1] + latchlo[1] + shifthi[1] + latchhi[1]
+let period_10p_us = 10 / 3 * 165e3 * 11e-12 * 1e6 + (delay_1v1_ns + delay_1v3_ns) * 1e-3
+let delay_supply_pct = abs(2 * (delay_1v1_ns - delay_1v3_ns)) / (period_10p_us * 1e3) * 100
+print latch_lo_1v1_ns latch_lo_1v3_ns latch_hi_1v1_ns latch_hi_1v3_ns latch_shift_ns
+print delay_1v1_ns delay_1v3_ns period_10p_us delay_supply_pct
 
 * power-down release with both sensor nodes at 0 V
 * The bias and the taps start from VSS, as in the oscillator. HI must stay
