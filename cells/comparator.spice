@@ -30,7 +30,7 @@ XPT15 PTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 
 XPT16 PTAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * preamplifier pair
-* W=32 L=1 gives about 1.1 mV of random offset, the largest share left.
+* W=32 L=1 gives about 1.2 mV of random offset, the largest share left.
 * A larger pair kicks VL harder, because PTAIL follows SENSE down the whole
 * ramp and couples through the VL-side gate into the divider. At W=64 the
 * lower comparator's delay reached 150 ns at the slow corner.

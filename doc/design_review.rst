@@ -216,8 +216,14 @@ otherwise. A case that no run covers yet says so.
        0 C.
      - serious
      - 2 mV rms a comparator with the conveyor chopped, input capacitance held
-       constant or the switch built as a sense gate.
-     - not built yet (pending items conveyor_chopper and
+       constant or the switch built as a sense gate. The comparators are
+       sized: the core's mirrors stand on poly resistors of about 80 mV and
+       the preamplifier pair stays at W=32 L=1, so no switch sits on SENSE
+       and the input capacitance moves by at most 0.14 pF over the window.
+     - ``make comparator-offsets``: 1.77 and 1.95 mV rms over 20 samples at
+       typical (run on commit 8010812, schematic); rows comparator_cin_span_lo
+       and comparator_cin_span_hi; the supply row over mismatch stays open
+       until the conveyor is chopped (pending items conveyor_chopper and
        pitcap:spec:supply_mismatch)
    * - R5
      - OUT is low in power-down, so a channel register clocked by its falling

@@ -121,3 +121,18 @@ The wake timer is now an RC of res_high_po and an lvt gate, and a second RC hold
 | typical_rc_high | 1.58 us | 7.49 us | 14.14 us | 18.67 us | 0.027% | 17.08 us | 0.117% |
 
 Every wake row holds at every corner and crossing. The crossing ff, 1.1 V, 70 C now gives 0.642% at 2 pF, where the old timer missed by 0.013 points. The first edge at 10 pF leaves 1.17 us of margin at fast_rc_high and 1.33 us at typical_rc_high. The narrowest of the first two OUT pulses is at least 99.3% of the settled half period everywhere, and the 2 ns PD pulse changes the period by at most 0.12%.
+
+## With the degenerated comparator
+
+The comparator's core mirrors now stand on poly resistors and its preamplifier runs at 800 nA (note on random offset, fourth attempt). Its testbench, which now also times both delays through a control block to CHGB, was run on the tree of commit 8010812, schematic, without mismatch: `signoff sim sweeps/crossings.toml comparator --corner slow_rc_low,typical_rc_low,typical_rc_high --samples 0 -j 2`, and `signoff sim signoff/pitcap.toml comparator --samples 0` with `--corner slow --at vdd=1.1`, `--corner slow --at vdd=1.3` and `--corner fast --at vdd=1.1`. The shifts and delay_supply_pct are always measured between 1.1 V and 1.3 V.
+
+| Crossing | Delay lo / hi, 2 to 20 pF (ns) | Bow lo / hi (ns) | Shift lo / hi (ns) | delay_supply_pct | Window offset (mV) | Capacitance span lo / hi (fF) | Idle / peak current (uA) | Power-down (nA) |
+|---|---|---|---|---|---|---|---|---|
+| slow, 1.1 V | 103.5-113.3 / 82.5-89.4 | 0.83 / 2.35 | 0.07 / 0.31 | 0.082 | -0.060 | 72 / 54 | 1.18 / 1.72 | 0.25 |
+| slow, 1.3 V | 103.6-109.1 / 79.2-92.3 | 1.97 / 3.15 | 0.07 / 0.31 | 0.082 | -0.022 | 72 / 58 | 1.22 / 1.91 | 0.34 |
+| fast, 1.1 V | 80.1-90.7 / 62.0-76.2 | 1.53 / 3.69 | 0.46 / 0.20 | 0.045 | -0.026 | 65 / 44 | 1.31 / 2.00 | 0.34 |
+| slow_rc_low | 80.1-89.4 / 63.6-72.4 | 1.45 / 1.54 | 1.95 / 0.76 | 0.081 | -0.070 | 72 / 50 | 1.18 / 1.76 | 0.29 |
+| typical_rc_low | 80.8-88.7 / 62.9-75.3 | 0.66 / 2.21 | 1.72 / 1.00 | 0.031 | -0.030 | 70 / 49 | 1.23 / 1.95 | 0.38 |
+| typical_rc_high | 101.4-111.8 / 79.8-92.7 | 1.86 / 3.39 | 0.23 / 0.28 | 0.002 | -0.030 | 92 / 57 | 1.23 / 1.92 | 0.35 |
+
+No crossing fails. Every comparator target, the delay_supply_pct row (0.20%) and the capacitance spans (0.5 pF) hold, the release glitch is 0 ns and the testbench reports no failure at any crossing. The other benches were not rerun at the crossings with this cell.
