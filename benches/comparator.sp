@@ -329,22 +329,24 @@ while k < 2
   meas tran crosshi when v(sensehi)=$&vhbefore rise=1
   meas tran outlo when v(lo)=v(mid) rise=1
   meas tran outhi when v(hi)=v(mid) rise=1
-  meas tran chgblo when v(chgblo)=v(mid) td=0.3u fall=1
-  meas tran chgbhi when v(chgbhi)=v(mid) td=0.3u rise=1
+  let setlo = 0
+  let resethi = 0
+  meas tran setlo when v(chgblo)=v(mid) td=0.3u fall=1
+  meas tran resethi when v(chgbhi)=v(mid) td=0.3u rise=1
   let const.shiftlo[const.k] = (outlo - crosslo) * 1e9
   let const.shifthi[const.k] = (outhi - crosshi) * 1e9
-  let const.latchlo[const.k] = (chgblo - outlo) * 1e9
-  let const.latchhi[const.k] = (chgbhi - outhi) * 1e9
+  let const.latchlo[const.k] = (setlo - outlo) * 1e9
+  let const.latchhi[const.k] = (resethi - outhi) * 1e9
   if outlo < crosslo
     let const.failures = const.failures + 1
   end
   if outhi < crosshi
     let const.failures = const.failures + 1
   end
-  if chgblo < crosslo
+  if setlo < crosslo
     let const.failures = const.failures + 1
   end
-  if chgbhi < crosshi
+  if resethi < crosshi
     let const.failures = const.failures + 1
   end
   setplot const

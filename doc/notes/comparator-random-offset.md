@@ -98,23 +98,25 @@ Plain ngspice runs of 20 or 40 lower and as many upper comparators in one deck, 
 | third attempt, PMOS diode loads eight times larger | 3.13 | 2.32 |
 | third attempt, PMOS mirror eight times larger | 3.76 | 2.35 |
 | third attempt, every core mirror eight times larger | 1.83 | 1.45 |
-| degenerated core, core pair W=4, 40 of each | 1.46 | 1.78 |
+| degenerated core, core pair W=4, six core units, 40 of each | 1.46 | 1.78 |
 | the same with a preamplifier pair eight times larger | 0.96 | 1.21 |
+| kept cell (core pair W=8, eight core units), 40 of each | 1.67 | 1.40 |
+| kept cell with 120 mV of degeneration in place of 80 mV, 40 of each | 1.57 | 1.35 |
 
-The NMOS mirror and the PMOS loads of the core were the largest terms. With the core degenerated, the preamplifier pair gives about 1.2 mV rms and the core about 1.0 mV rms.
+The NMOS mirror and the PMOS loads of the core were the largest terms. With the core degenerated, the preamplifier pair gives about 1.2 mV rms and the core about 1.0 mV rms. Raising the degeneration from 80 mV to 120 mV narrows the spread by only about 5%, because the preamplifier pair then dominates, so the headroom was kept.
 
 ### Attempts that were not kept
 
-Each of these was run in the comparator testbench (signoff sim, schematic, `--samples 0`) and in the scratch mismatch deck above.
+Each of these was run in the comparator testbench (signoff sim, schematic, `--samples 0`, with a latch input gate in place of the control blocks) and in the scratch mismatch deck above, whose two seeds give the ranges.
 
 | Attempt | Lower / upper (mV rms) | Delay, lower, slow (ns) | Why not kept |
 |---|---|---|---|
 | every core mirror eight times larger in area, no degeneration | 1.83 / 1.45 | 185 to 186 | the gates on A, B and C slow every stage |
 | degenerated core, pair W=48 L=1.5, core pair W=4, six core units | 1.18 to 1.38 / 1.46 to 1.67 | 140 to 144 | over 120 ns |
-| the same with the pair at W=64 L=1 | 1.11 to 1.40 / 1.39 to 1.70 | 139 to 150 | over 120 ns |
-| pair W=64 L=1 with 15 fF or 25 fF neutralizing capacitors across the pair | not run | 138 | no faster, larger bow |
+| the same with the pair at W=64 L=1 | 1.21 to 1.40 / 1.48 to 1.70 | 139 to 150 | over 120 ns |
+| pair W=64 L=1 with 15 fF or 25 fF neutralizing capacitors across the pair | not run | 138 to 146 | no faster, bow up to 9.4 ns |
 
-A larger preamplifier pair lowers its own share, but it slows the lower comparator twice over. While SENSE falls toward VL, PTAIL follows it down the whole ramp and couples through the VL-side gate into the divider, so VL sags by a few mV before the crossing (4.7 mV at slow, 10 pF, with the pair at W=64). The sag is the divider's resistance times that capacitance times the slope, so it is a fixed delay, flat in C and in VDD, of about 27 ns with W=32 and 51 ns with W=64. The pair's drain and overlap capacitance also load PA and PB (37 ns against 53 ns). The upper comparator does not see the sag, because its VH-side device carries the tail until SENSE arrives and PTAIL stays put. Neutralizing capacitors from PB to INP and from PA to INN cancel only the charge of the pair's switching and left the sag in place.
+A larger preamplifier pair lowers its own share, but it slows the lower comparator twice over. While SENSE falls toward VL, PTAIL follows it down the whole ramp and couples through the VL-side gate into the divider, so VL sags by a few mV before the crossing (4.7 mV at slow, 10 pF, with the pair at W=64). The sag is the divider's resistance times that capacitance times the slope, so it is a fixed delay, flat in C and in VDD, of about 27 ns with W=32 and 51 ns with W=64. The pair's drain and overlap capacitance also load PA and PB (37 ns against 53 ns). The upper comparator sees much less of it (9 ns with W=32), because its VH-side device carries the tail until SENSE arrives and PTAIL stays put. Neutralizing capacitors from PB to INP and from PA to INN cancel only the charge of the pair's switching and left the sag in place.
 
 ### Mismatch run
 
@@ -173,16 +175,20 @@ The window at the crossings stays as wide as before, because the preamplifier pa
 
 ### Other testbenches with this cell
 
-These rows were also run once with this cell on the tree of commit 8010812 (signoff sim, extracted conveyor, other blocks schematic). The earlier figures come from the CI run of commit 64b779e, whose cells match the third attempt's.
+These rows were also run once with this cell on the tree of commit 8010812, at each of the four corners (signoff sim, extracted conveyor, other blocks schematic, `--samples 0` unless named). The earlier figures come from the CI run of commit 64b779e, whose cells match the third attempt's.
 
-| Row | Limit | CI run of commit 64b779e | This cell |
+| Row | Limit | CI run of commit 64b779e, typical / slow / fast / fast_rc_high | This cell, typical / slow / fast / fast_rc_high |
 |---|---|---|---|
-| supply, typical / slow / fast / fast_rc_high | 1% | 0.659 / 0.859 / 0.581 / 0.836% | 0.514 / 0.704 / 0.340 / 0.706% |
+| period | 4.5 to 7.5 us | 6.14 / 6.89 / 5.39 / 7.25 | 6.127 / 6.858 / 5.395 / 7.240 |
+| inl | 1% of span | 0.298 / 0.297 / 0.331 / 0.220 | 0.267 / 0.246 / 0.333 / 0.185 |
+| supply | 1% | 0.659 / 0.859 / 0.581 / 0.836 | 0.514 / 0.704 / 0.340 / 0.706 |
+| model | 2% | 1.24 / 1.22 / 1.17 / 1.63 | 1.29 / 1.25 / 1.22 / 0.76 |
+| first_edge | 20 us | 16.4 / 18.5 / 13.8 / 18.9 | 16.38 / 18.54 / 13.81 / 18.91 |
+| second_period | 1% | 0.040 / 0.012 / 0.048 / 0.056 | 0.045 / 0.027 / 0.164 / 0.005 |
+| power, typical | 12 uW | 9.67 | 10.15 |
+| powerdown_current, fast | 50 nA | 12.9 | 12.9 |
 | supply_mismatch, 10 samples at typical | 1% in every sample | 0.09 to 1.37%, 4 over 1% | 0.32 to 0.82% |
-| model, typical / fast_rc_high | 2% | 1.24 / 1.63% | 1.29 / 0.76% |
-| powerdown_current, fast | 50 nA | 12.9 nA | 12.9 nA |
-| wake rows, typical, worst first edge / second period, 10 pF | 20 us / 1% | 16.4 us / 0.040% | 16.39 us / 0.045% |
 
-The supply row over mismatch now holds on its 10 fixed-seed samples (`signoff sim signoff/pitcap.toml supply --corner typical --samples 10 -j 2`), with a mean of 0.60% and a sigma of 0.17%. The cell adds devices, so the same seeds draw other dies than in earlier runs. The mean plus three sigma is 1.11%, over the 1% that pitcap architecture, Supply row over mismatch, sets on 40 dies, so the conveyor's chopper is still needed. The wakeup testbench was run at typical only, the model testbench at typical and fast_rc_high only, and the powerdown testbench at fast only. No other testbench was rerun with this cell.
+Every other wake row (after 100 ns, 4 us and 60 us of power-down, at 10 pF and 2 pF, the narrowest pulse and the 2 ns pulse) also holds at the four corners. The INL misses the 0.3% stretch row at fast (0.333%), as before. The supply row over mismatch now holds on its 10 fixed-seed samples (`signoff sim signoff/pitcap.toml supply --corner typical --samples 10 -j 2`), with a mean of 0.60% and a sigma of 0.17%. The cell adds devices, so the same seeds draw other dies than in earlier runs. The mean plus three sigma is 1.11%, over the 1% that pitcap architecture, Supply row over mismatch, sets on 40 dies, so the conveyor's chopper is still needed. The supply row over mismatch was not run at slow, and the jitter, loop, ccii, blocks, wake, gate, detector and powerup testbenches were not rerun with this cell.
 
 The comparator testbench now takes about 42 s a corner against 21 s before, because the two control blocks and their steer loads double the size of every transient.
