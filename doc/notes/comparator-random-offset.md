@@ -153,9 +153,9 @@ The comparator testbench (signoff sim, schematic, `--samples 0`) gave these figu
 | typical_rc_low | 80.8-88.7 / 62.9-75.3 | 0.66 / 2.21 | 1.72 / 1.00 | 0.25 | 0.031 | -0.030 | 70 / 49 | 1.23 / 1.95 | 0.38 |
 | typical_rc_high | 101.4-111.8 / 79.8-92.7 | 1.86 / 3.39 | 0.23 / 0.28 | -0.46 | 0.002 | -0.030 | 92 / 57 | 1.23 / 1.92 | 0.35 |
 
-Every comparator row and target holds at every corner and crossing: the delay stays under 120 ns at slow, the bow under 12 ns, the shifts within 5 ns, the window offset within 1 mV, the power-down current under 5 nA, and the release glitch is 0 ns with no failure reported. The shifts are smaller than those of the third attempt (3.97 and 3.12 ns at slow), because the core now needs less overdrive from the ramp.
+Every comparator row and target holds at every corner and crossing: the delay stays under 120 ns at slow, the bow under 12 ns, the shifts within 5 ns, the window offset within 1 mV, the power-down current under 5 nA, and the release glitch is 0 ns with no failure reported. The shifts are smaller than those of the third attempt's cell on this testbench (3.65 and 3.61 ns at slow), because the core now needs less overdrive from the ramp.
 
-Each comparator draws 1.23 uA idle at typical on the testbench, against 1.04 uA before. In the whole oscillator the macro draws 10.15 uW at typical and 10 pF against 9.67 uW with the third attempt's cell on the same tree (osc testbench, extracted conveyor), so each comparator takes about 0.2 uA more, near 1.3 uA on average in the loop against the 1.2 uA that pitcap architecture, Budgets gives it. The power row of 12 uW holds.
+Each comparator draws 1.23 uA idle at typical on the testbench, against 1.04 uA before. In the whole oscillator the macro draws 10.15 uW at typical and 10 pF against 9.67 uW with the third attempt's cell on the same tree (osc testbench, extracted conveyor), so each comparator takes about 0.2 uA more, near 1.3 uA on average in the loop against the 1.2 uA that pitcap architecture, Budgets gives it. That block budget is missed and stands in the pending list (comparator_current), while the power row of 12 uW holds. Two bias units fewer would meet it, but from the delays of the attempts above they would take the lower comparator past 120 ns at slow (estimate, not simulated).
 
 ### Whole oscillator
 
