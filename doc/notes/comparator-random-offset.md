@@ -164,14 +164,14 @@ The osc, supply and inl testbenches were run once with this cell and once with t
 | Figure | Third attempt | Degenerated core |
 |---|---|---|
 | Period at 10 pF, typical (us) | 6.144 | 6.127 |
-| Window at the crossings, typical, 10 pF (% of VDD) | 30.25 | 30.17 |
+| SENSE from its lowest to its highest point, typical, 10 pF (% of VDD, 25 at the taps) | 30.25 | 30.17 |
 | Power, typical (uW) | 9.67 | 10.15 |
 | Supply shift at 10 pF, slow (%) | 0.859 | 0.704 |
 | Periods at 1.1, 1.2 and 1.3 V, slow (us) | 6.888, 6.853, 6.830 | 6.858, 6.829, 6.810 |
 | INL over 2 to 20 pF, typical (% of span) | 0.298 | 0.267 |
 | Gain, typical (us/pF) | 0.5542 | 0.5549 |
 
-The window at the crossings stays as wide as before, because the preamplifier pair that kicks the taps is unchanged. The supply shift at slow falls by 0.16 points, about the change that delay_supply_pct shows on the comparator testbench (0.229% with the third attempt's cell, 0.082% with this one).
+SENSE swings as far past the taps as before, so the kick of the preamplifier on VL and VH has not grown, because its pair is unchanged. The supply shift at slow falls by 0.16 points, about the change that delay_supply_pct shows on the comparator testbench (0.229% with the third attempt's cell, 0.082% with this one).
 
 ### Other testbenches with this cell
 
