@@ -20,8 +20,8 @@ signoff: layout
 
 # Run the supply testbench on 40 fixed-seed mismatch dies at typical and 20 at slow, outside the sign-off
 supply-yield: layout
-	signoff sim signoff/pitcap.toml supply --corner typical --samples 40 -j 4 --out build/supply-yield-typical | tee build/supply-yield.log
-	signoff sim signoff/pitcap.toml supply --corner slow --samples 20 -j 4 --out build/supply-yield-slow | tee -a build/supply-yield.log
+	signoff sim signoff/pitcap.toml supply --corner typical --samples 40 -j 6 --out build/supply-yield-typical | tee build/supply-yield.log
+	signoff sim signoff/pitcap.toml supply --corner slow --samples 20 -j 6 --out build/supply-yield-slow | tee -a build/supply-yield.log
 	$(PYTHON) benches/yield_summary.py build/supply-yield-typical/spec/supply build/supply-yield-slow/spec/supply | tee -a build/supply-yield.log
 
 # Run the block benches at the crossings of the ranges, outside the sign-off

@@ -14,7 +14,8 @@ part in it, who worked them by hand. Cases T1 to T4 and U1 to U3 come from runs 
 wake-up outside the sign-off and a reading by a reviewer with no part in it, and
 cases H1 to H3 from a netlist read by one more such reviewer. Cases K1 to K4 come from a review of
 the RC wake timer, the SENSE hold, the PD filter and the output gate by a
-reviewer with no part in them, who ran short simulations. This table keeps each failing case, what was done about it,
+reviewer with no part in them, who ran short simulations. Cases S1 and S2 come from runs of the
+chopped conveyor outside the sign-off. This table keeps each failing case, what was done about it,
 and the bench or run that now covers it. Figures are from the schematic, from
 ``signoff run`` on both configurations at commit e5155c7, unless a row says
 otherwise. A case that no run covers yet says so.
@@ -196,8 +197,17 @@ otherwise. A case that no run covers yet says so.
      - A chopper that swaps only the bodies and drains of M1 and M2 cancels
        neither the loads' nor the second stage's offset.
      - serious
-     - The chopper must span the amplifier up to X3.
-     - not built yet (pending item conveyor_chopper)
+     - The second stage became an NMOS pair into a PMOS mirror at the current
+       density of M14, chopped by the latch at its gates and at NL and X3.
+       Its offset, which is most of the random offset in one chop state
+       (3.1 mV rms), averages to 1.35 mV rms over both states on 20 dies
+       (extracted). Three choppers spanning the first stage as well were
+       simulated and failed at 2 pF or on the supply bench (note on the
+       conveyor chopper), so the pair's and the loads' offsets are not
+       cancelled.
+     - ccii testbench, x_offset_high_mv and x_offset_low_mv, 20 samples;
+       chopper_swap row and its planted fault ccii_chopper_clock_held;
+       pending item conveyor_chopper for the first stage
    * - R2
      - Idle CRL and CRH held on the VL tap would stretch the second period by
        about 10%.
@@ -400,3 +410,26 @@ otherwise. A case that no run covers yet says so.
      - minor
      - Comments reworded, and the measure renamed timer_trip_v.
      - reading of the wake cell and testbench
+   * - S1
+     - The plan holds that a chopper over the whole amplifier also cancels
+       the old second stage's supply-dependent offset. That offset is a gain
+       term (X3 minus N78, -126 to +55 mV over the supply at typical, over a
+       gain near 310), so it keeps its sign in both chop states. With the
+       plan's chopper the supply bench gave 2.02% at typical and 2.81% at
+       slow, because D1 and D2 had to turn over at every swap.
+     - serious
+     - The second stage's diode node NL is referred to VDD like X3, so the
+       stage needs almost no input over the supply: x_offset_shift_mv -0.11
+       mV against 0.46 mV at typical (extracted).
+     - ccii testbench offset_period_shift_pct; supply row at every corner
+   * - S2
+     - A chopper whose modulator swaps the pair's wells at every edge of CHG
+       puts the loop error on D1 and D2 with a sign that turns at every swap,
+       and the wells act with the 0.3 Mohm tap of Y as a switched-capacitor
+       path. At 2 pF the loop ran X 4 to 60 mV from Y and took 20 to 40 us to
+       settle (schematic and extracted, three variants).
+     - serious
+     - No first-stage chopper in the cell. The second stage is chopped where
+       its nodes are fast.
+     - note on the conveyor chopper; pending item conveyor_chopper
+
