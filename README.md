@@ -83,7 +83,7 @@ The macro is a relaxation oscillator. A second-generation current conveyor copie
 
     T = 2 C (VH - VL) / I + 2 (tdL + tdH) = (10/3) RX (C + Cp) + 2 (tdL + tdH)
 
-The conveyor's amplifier uses a tail-less NMOS input pair driven through its bodies, in deep n-well, with local positive feedback through the crossed bodies of its PMOS loads, so that Y can sit near ground. Every block is transistor-level SPICE. The conveyor is drawn in Magic, and the whole oscillator is signed off with its extracted netlist in place of its schematic.
+The conveyor's amplifier uses a tail-less NMOS input pair driven through its bodies, in deep n-well, with local positive feedback through the crossed bodies of its PMOS loads, so that Y can sit near ground. Its second stage, an NMOS pair into a PMOS mirror that runs at the current density of the X branch, is chopped by the latch, so its offset takes opposite signs on the charge and the discharge ramp and cancels over a period. Every block is transistor-level SPICE. The conveyor is drawn in Magic, and the whole oscillator is signed off with its extracted netlist in place of its schematic.
 
 The period model (`model/pitcap.py`) builds the period from block simulations that its bench `model` runs at each corner, and compares it with the whole oscillator at 10 pF in the same run. The model's note in `doc/notes/` gives its equation, its error terms, and its sweeps over 2 to 20 pF, temperature and mismatch.
 
@@ -127,7 +127,7 @@ You need ngspice 45, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT
 | Command | What it does |
 |---|---|
 | `make sim` | simulates the whole oscillator at 10 pF at the typical corner and prints its period and power |
-| `make test` | runs the unit tests of the project's own measurements (INL, supply shift, jitter estimate), of the period model and of the datasheet scripts |
+| `make test` | runs the unit tests of the project's own measurements (INL, supply shift, jitter estimates, supply yield summary), of the period model and of the datasheet scripts |
 | `make layout` | draws the conveyor into `build/layout/ccii.gds` |
 | `make crossings` | runs the block benches at the crossings of the ranges into `build/crossings/`, outside the sign-off |
 | `make powerup-slow-ramp` | runs the power-up bench with a 1 ms supply ramp at typical |
@@ -136,6 +136,8 @@ You need ngspice 45, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT
 | `make model-temperature` | runs the model bench at 0, 35 and 70 C at typical |
 | `make model-mismatch` | runs the model bench on 10 mismatch samples at typical |
 | `make jitter-sources` | splits the period jitter at 10 pF by noise source at typical, with and without the conveyor's chopper, and prints the table of the note on the jitter split |
+| `make supply-yield` | runs the supply testbench on 40 fixed-seed mismatch dies at typical and 20 at slow, and prints the mean, sigma, mean plus three sigma and worst die of each |
+| `make comparator-offsets` | runs the comparator testbench on 20 fixed-seed mismatch samples at typical |
 
 `make signoff` draws the conveyor and runs both configurations at every corner, as CI does. `make plots RUN="..."` redraws the datasheet's plots from the last whole run (it needs matplotlib), and `make table RUN="..."` rewrites the results tables of the datasheet and of this README, where RUN names that run for the titles. `make layout-plot` redraws `doc/ccii_layout.png` with the klayout Python module. `.ci/run` installs what CI needs, runs `make test`, draws the conveyor, runs `signoff run` on `signoff/pitcap.toml` and `signoff/ccii.toml`, and prints `signoff/pending`.
 

@@ -136,3 +136,22 @@ The comparator's core mirrors now stand on poly resistors and its preamplifier r
 | typical_rc_high | 101.4-111.8 / 79.8-92.7 | 1.86 / 3.39 | 0.23 / 0.28 | 0.002 | -0.030 | 92 / 57 | 1.23 / 1.92 | 0.35 |
 
 No crossing fails. Every comparator target, the delay_supply_pct row (0.20%) and the capacitance spans (0.5 pF) hold, the release glitch is 0 ns and the testbench reports no failure at any crossing. The other benches were not rerun at the crossings with this cell.
+
+## With the chopped second stage
+
+The conveyor's second stage is now an NMOS pair into a PMOS mirror, chopped by the latch (note on the conveyor chopper). The ccii testbench was run on the tree of commit 1b904c6 with the extracted conveyor, without mismatch: `signoff sim sweeps/crossings.toml ccii --corner slow_rc_low,typical_rc_low,typical_rc_high --samples 0`, and `signoff sim signoff/pitcap.toml ccii --samples 0` with `--corner slow --at vdd=1.3` and `--corner fast --at vdd=1.1`. The wakeup testbench ran at slow with `--at vdd=1.3` and at slow_rc_low, with the comparator of commit 3ce885a.
+
+| Crossing | ratio_zp_shift_pct | ratio_zn_shift_pct | offset_period_shift_pct | startup_us | x_peak_pct |
+|---|---|---|---|---|---|
+| slow_rc_low | -0.203 | 0.106 | 0.056 | 16.66 | 133.1 |
+| typical_rc_low | -0.060 | 0.079 | 0.075 | 14.15 | 115.5 |
+| typical_rc_high | 0.037 | 0.063 | 0.075 | 13.06 | 113.2 |
+| slow, 1.3 V | | | | 18.39 | 130.0 |
+| fast, 1.1 V | | | | 11.16 | 102.6 |
+
+| Crossing | first edge, 10 pF | second period, 10 pF | first edge, 2 pF | second period, 2 pF |
+|---|---|---|---|---|
+| slow, 1.3 V | 17.83 us | 0.006% | 16.98 us | 0.087% |
+| slow_rc_low | 13.91 us | 0.033% | 12.54 us | 0.495% |
+
+ccii_ratio_zp still misses its 0.15% stretch target at slow_rc_low (pending item). Every wake row holds at the two crossings run. The other crossings of the wakeup testbench (fast at 1.1 V, typical_rc_low, typical_rc_high) were not run with this cell.
