@@ -5,7 +5,7 @@ The plan of pitcap was reviewed before any circuit was drawn, by reviewers who h
 no part in it and who worked concrete cases by hand. A second reading of the plan
 added case 8. Cases 9 and 10 come from a review of a later change, the
 comparator's resistor-loaded preamplifier, by a reviewer with no part in it, who
-ran short simulations. Cases W1 to W4 come from runs of the landed first phase
+ran short simulations. Cases W1 to W5 come from runs of the landed first phase
 outside the sign-off, with the schematic conveyor (S) and its extraction (E).
 Cases V1 to V4 come from a review of the start-up aid and wake timer by a reviewer
 with no part in them, who ran short simulations. Cases R1 to R5 come from a review
@@ -193,6 +193,16 @@ otherwise. A case that no run covers yet says so.
      - wake_first_edge_2p and wake_second_period_2p rows at every corner:
        0.21 to 0.53% extracted (CI run of commit 82b0f51); first release at
        typical 0.319% extracted, 0.132% on the schematic
+   * - W5
+     - Supply row over mismatch, 12 fresh dies at typical (S): 0.12 to 1.12%,
+       one over 1%, mean plus three sigma 1.39%. The CI's 10 dies (E): 0.22
+       to 1.32%, mean plus three sigma 1.69%.
+     - serious
+     - Second stage balanced at X3 and chopped, comparators at about 2 mV
+       rms each. 40 dies at typical: mean 0.203%, sigma 0.157%, mean plus
+       three sigma 0.674%, worst 0.652%. 20 dies at slow: 0.225%, 0.164%,
+       0.715%, worst 0.633% (E).
+     - supply_mismatch row; ``make supply-yield`` on commit c28a2d2
    * - R1
      - A chopper that swaps only the bodies and drains of M1 and M2 cancels
        neither the loads' nor the second stage's offset.
@@ -232,9 +242,8 @@ otherwise. A case that no run covers yet says so.
        and the input capacitance moves by at most 0.14 pF over the window.
      - ``make comparator-offsets``: 1.77 and 1.95 mV rms over 20 samples at
        typical (run on commit 8010812, schematic); rows comparator_cin_span_lo
-       and comparator_cin_span_hi; the supply row over mismatch stays open
-       until the conveyor is chopped (pending items conveyor_chopper and
-       pitcap:spec:supply_mismatch)
+       and comparator_cin_span_hi; supply_mismatch row; ``make
+       supply-yield`` on commit c28a2d2
    * - R5
      - OUT is low in power-down, so a channel register clocked by its falling
        edge keeps the old channel through power-down.

@@ -241,6 +241,6 @@ The rows below are not met on the current tree. Each stands in `signoff/pending`
 | jitter | stretch | 100 ppm rms | 882 to 982 ppm rms, an estimate | CI run of commit 64b779e |
 | ccii_ratio_zp at slow_rc_low | project block target, stretch | 0.15% | -0.285% with the extracted conveyor, at a crossing outside the sign-off corners | `make crossings` at commit 3c1be8d |
 
-The supply row holds at every corner without mismatch (0.58 to 0.86% in the CI run of commit 64b779e). Random offsets of the two comparators, which move the window, and of the conveyor do not scale with the supply, and they weigh about equally. Three attempts on each are recorded in the design notes on comparator and conveyor offset. The untrimmed period spread at 10 pF under mismatch is reported only: 3.5% sigma/mean over 20 samples at typical, in the CI run of commit 64b779e, against 2.6% in that of commit 82b0f51, whose device list drew other dies. The sensor chip's gain trim removes it.
+The supply row holds on every mismatch die that was run. On 40 fixed-seed dies at typical the shift at 10 pF has a mean of 0.203% and a sigma of 0.157%, so mean plus three sigma is 0.674% and the worst die 0.652%. On 20 dies at slow the figures are 0.225%, 0.164%, 0.715% and 0.633% (`make supply-yield` on commit c28a2d2, extracted conveyor). The conveyor's second stage balances at the node that drives its output branches, so its offset no longer follows the supply, and the latch chops it. The first stage and the comparators leave random offsets of about 1.35 mV and 3 mV rms that do not scale with the supply (notes on the conveyor chopper and on comparator random offset). The untrimmed period spread at 10 pF under mismatch is reported only: 3.5% sigma/mean over 20 samples at typical, in the CI run of commit 64b779e, against 2.6% in that of commit 82b0f51, whose device list drew other dies. The sensor chip's gain trim removes it.
 
 The jitter figure is an estimate from .noise of the two output currents alone, integrated over each ramp, because ngspice has no periodic noise analysis. It leaves out the comparator and tap noise, so it is a lower bound. The shot-noise floor of a 3 pC ramp is about 163 ppm, so the stretch row is out of reach in this architecture.

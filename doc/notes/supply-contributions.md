@@ -88,3 +88,14 @@ The cascode bias now has M19 at W=1.6 and M19S at W=3.6, so more of the drop acr
 | supply-tracking second stage with the retune (candidate) | 0.409% | 0.507% | 0.263% |
 
 The candidate removes the conveyor offset term almost completely, so it would leave the slow corner with about 0.5% of margin. It is held back by its random offset. In the supply check with 10 fixed-seed mismatch samples at typical, period_shift_pct spread from 0.19% to 2.66% with the cell now in the tree (sigma 0.76%, 5 of 10 samples above 1%) and from 0.04% to 3.90% with the candidate (sigma 1.14%, 6 of 10 above 1%). Both miss that row, and the periods themselves spread from 5.3 to 6.4 us across the samples of the cell in the tree. A constant offset at X changes the current by Vos / (0.15 VDD), which moves by about 0.09% of period per millivolt between 1.1 and 1.3 V, so every millivolt of conveyor sigma counts there.
+
+## Yield record with the chopped second stage
+
+The conveyor's second stage now balances at X3 and is chopped by the latch (note on the conveyor chopper), and the comparators are sized to about 2 mV rms each (note on comparator random offset). `make supply-yield` on commit c28a2d2 ran the supply testbench on 40 fixed-seed mismatch dies at typical and 20 at slow, with the extracted conveyor and the other blocks as schematics.
+
+| Corner | Dies | Without mismatch | Mean | Sigma | Mean plus three sigma | Worst die | Over 1% |
+|---|---|---|---|---|---|---|---|
+| typical | 40 | 0.126% | 0.203% | 0.157% | 0.674% | 0.652% (sample 9) | 0 |
+| slow | 20 | 0.035% | 0.225% | 0.164% | 0.715% | 0.633% (sample 16) | 0 |
+
+Mean plus three sigma meets the 1% target of the supply row over mismatch at both corners, and no die misses the row. The systematic shift without mismatch is 0.13% at typical and 0.03% at slow, against 0.66% and about 0.95% before. The remaining spread comes from the offset of the conveyor's unchopped first stage (1.35 mV rms) and the comparators' window offset (about 3 mV rms), which do not scale with the supply.
