@@ -10,10 +10,11 @@ XM1 D1 IBC VSS Y sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.
 XM2 D2 IBC VSS XF sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * chopper clock, buffered so that the switch gates do not load the latch
-XCKBP CB CHOP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XCKBN CB CHOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XCKAP CA CB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-XCKAN CA CB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* L=0.18, because one device of each inverter is off with VDD across it in power-down
+XCKBP CB CHOP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XCKBN CB CHOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XCKAP CA CB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 as=0.24 ad=0.24 ps=2.26 pd=2.26
+XCKAN CA CB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * loads with crossed bodies
 * W/L=20 keeps Vsg, the forward bias of each load's body junction, under 0.4 V at the slow corner.
@@ -26,10 +27,12 @@ XR1 D1 G34 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XR2 D2 G34 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * second stage, an NMOS pair into a PMOS mirror
-* The mirror devices carry the current density of M14, so the diode node NL sits near X3 at every
-* supply. The stage then needs almost no input to hold X3, and a swap moves little charge.
-* RT between the two sources divides the pair's gm by about 2.5 and widens its input range, with
-* no drop in balance, so the tails keep their headroom at 1.1 V.
+* L=14 on the mirror gives it about the Vsg of M14, so the diode node NL sits within about 27 mV of
+* X3 at every corner and supply. The stage then needs almost no input to hold X3, and a swap moves
+* little charge. RT between the two sources divides the pair's gm by about 2.5 and widens its input
+* range without a drop across it in balance, so the tails keep their headroom at 1.1 V. It also
+* raises the tails' and the mirror's share of the offset in each chop state, which the chopper
+* cancels.
 XMT1 T9 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMT2 T10 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XRT T9 T10 VSS sky130_fd_pr__res_high_po w=0.35 l=2000
@@ -90,7 +93,8 @@ XM14 A X3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 p
 XM16 X VC A VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * quarter-size copy of M12, about 25 nA of class-AB idle current
 XM18 X NAB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* W=L=10 holds the phase margin near 58 deg at ss, 0 C, 1.3 V, where the loop is fastest
+* 18 by 18 um with 1.4 Mohm in series holds the phase margin near 60 deg at ss, 0 C, 1.3 V, where
+* the loop is fastest. The bottom plate sits on X3, which its parasitic to the substrate does not slow.
 XCC XC X3 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 XRZ XC X VSS sky130_fd_pr__res_high_po w=0.35 l=700
 

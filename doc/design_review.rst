@@ -15,7 +15,8 @@ wake-up outside the sign-off and a reading by a reviewer with no part in it, and
 cases H1 to H3 from a netlist read by one more such reviewer. Cases K1 to K4 come from a review of
 the RC wake timer, the SENSE hold, the PD filter and the output gate by a
 reviewer with no part in them, who ran short simulations. Cases S1 and S2 come from runs of the
-chopped conveyor outside the sign-off. This table keeps each failing case, what was done about it,
+chopped conveyor outside the sign-off, and cases C1 to C7 from a review of it by a
+reviewer with no part in it, who ran short simulations. This table keeps each failing case, what was done about it,
 and the bench or run that now covers it. Figures are from the schematic, from
 ``signoff run`` on both configurations at commit e5155c7, unless a row says
 otherwise. A case that no run covers yet says so.
@@ -441,4 +442,56 @@ otherwise. A case that no run covers yet says so.
      - No first-stage chopper in the cell. The second stage is chopped where
        its nodes are fast.
      - note on the conveyor chopper; pending item conveyor_chopper
+   * - C1
+     - The chopped second stage has a large offset in each chop state: X
+       minus Y sigma 3.1 and 3.3 mV on 20 dies (6.2 and 6.7 mV on the
+       reviewer's 10), so X moves by 2d, up to 26 mV, at every swap, against
+       the few mV the plan assumes. The first stage's gain is near 1.6 and RT
+       raises the tails' and the mirror's share.
+     - moderate
+     - Not fixed. The mean of the states is 1.35 mV rms and the supply yield
+       record holds (0.674% mean plus three sigma at typical). Comments no
+       longer claim a small offset.
+     - ccii testbench with 20 samples; ``make supply-yield``; pending item
+       chopper_state_offset
+   * - C2
+     - The first stage is not chopped, so its random offset stays (0.096%
+       sigma of the offset's period shift, up to 0.234%), and the plan still
+       describes a chopper over the whole amplifier.
+     - moderate
+     - Three attempts at the whole-amplifier chopper are recorded. The 40-die
+       and 20-die records meet the 1% target.
+     - pending item conveyor_chopper; ``make supply-yield`` on commit c28a2d2
+   * - C3
+     - The chopper clock buffer at L=0.15 raised the power-down current at
+       fast from 12.9 to 16.6 nA.
+     - minor
+     - Buffer devices at L=0.18: 11.1 nA at fast.
+     - powerdown_current row
+   * - C4
+     - After the reroute, CA still couples 4.15 fF to D1 against 0.45 fF to D2.
+     - minor
+     - Not fixed. The note gives the figure. The kick changes sign at every
+       edge.
+     - not isolated by any run
+   * - C5
+     - Comments and note figures on XCC, RT, X3 minus NL at ss 1.1 V and the
+       mirror's current density were not true.
+     - minor
+     - Rewritten to the measured figures.
+     - reading of the cell and the chopper note
+   * - C6
+     - The chopper_swap row checks only the gate swap, so a stuck drain
+       switch would pass it.
+     - minor
+     - Not fixed. A drain switch stuck in one state reverses the loop in the
+       other state, which the phase-margin rows in both states would see,
+       but no planted case shows it.
+     - phase_margin rows in both chop states, not proven by a planted case
+   * - C7
+     - At slow_rc_low the 2 pF second period uses half its margin (0.495%).
+     - minor
+     - None needed. The crossing gave 0.735% with the previous conveyor
+       (crossings note, section on the RC wake timer).
+     - crossings note, section on the chopped second stage
 

@@ -81,10 +81,10 @@ set devices {
     XRAN  res       0.35 2000 {AN NAB}
     XRAG  res       0.35  4000 {G34 AG}
     XRAX  res       0.35  8000 {X3 AX}
-    XCKBP pfet      0.84 0.15 {CB CHOP VDD VDD}
-    XCKBN nfet      0.42 0.15 {CB CHOP VSS VSS}
-    XCKAP pfet      0.84 0.15 {CA CB VDD VDD}
-    XCKAN nfet      0.42 0.15 {CA CB VSS VSS}
+    XCKBP pfet      0.84 0.18 {CB CHOP VDD VDD}
+    XCKBN nfet      0.42 0.18 {CB CHOP VSS VSS}
+    XCKAP pfet      0.84 0.18 {CA CB VDD VDD}
+    XCKAN nfet      0.42 0.18 {CA CB VSS VSS}
     XSG9A nfet_lvt 0.42 0.15 {G9 CA D1 VSS}
     XSG9AP pfet_lvt 1 0.35 {G9 CB D1 VDD}
     XSG10A nfet_lvt 0.42 0.15 {G10 CA D2 VSS}

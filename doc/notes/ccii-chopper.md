@@ -12,7 +12,7 @@ The conveyor's second stage is an NMOS pair (M9, M10) into a PMOS mirror (M7, M8
 
 D1 always reaches the diode side NL, so X3 carries the loop error with one sign in both states. The offsets of the pair, its tails and RT, and the mirror change sign with CHOP, and the loop sees each of them as +d in one ramp and -d in the next.
 
-The mirror devices run at about the current density of M14, so the diode node NL sits within about 25 mV of X3 at every corner and supply (+14, +12, -7 and +23 mV at slow, typical, fast and fast_rc_high, extracted). The stage then needs almost no input to hold X3. This removes the supply-dependent offset of the old second stage, whose diode node N78 was referred to VSS while X3 follows VDD: x_offset_shift_mv fell from 0.46 mV to -0.11 mV at typical. RT between the sources of M9 and M10 divides their gm by about 4 with no drop in balance, so the tails keep their headroom at ss, 1.1 V.
+At L=14 the mirror devices have about the Vsg of M14 (their current per square is 0.70 uA against 0.54 uA for M14 at typical), so the diode node NL sits within about 27 mV of X3 at every corner and supply (+26, +13, -7 and +24 mV at ss 1.1 V 0 C, typical, fast and fast_rc_high, extracted). The stage then needs almost no input to hold X3. This removes the supply-dependent offset of the old second stage, whose diode node N78 was referred to VSS while X3 follows VDD: x_offset_shift_mv fell from 0.46 mV to -0.11 mV at typical. RT between the sources of M9 and M10 divides their gm by about 2.5 without a drop across it in balance, so the tails keep their headroom at ss, 1.1 V.
 
 Every switch on D1, D2, NL and X3 is a transmission gate with a low-threshold NMOS. At ss, 1.1 V, 0 C those nodes sit near 0.4 to 0.5 V, where a standard NMOS and PMOS are both nearly off.
 
@@ -30,4 +30,10 @@ Each cut ran with `signoff sim signoff/pitcap.toml BENCH --corner C --samples 0`
 
 **Mirror at the wrong current density.** With the mirror at W=1, L=10, X3 minus NL was -29 mV at typical. Every swap then moved the charge of the drain nodes from NL into X3 with one sign, and at 2 pF the period was 1.72 us and drifting. L=14 fixed it.
 
-**Phase margin after extraction.** With the switches spread over two rows of the layout, the wiring on NL and the drain nodes took the extracted phase margin to 40 degrees. The second stage and its switches now sit in one row. Standard NMOS devices in the gate switches then still cost 18 degrees at ss, 1.1 V, and low-threshold ones restored it. The layout script also puts the chopper clocks on the tracks between VDD and VSS, because in alphabetical order CB ran beside D1 and coupled 12 fF into it.
+**Phase margin after extraction.** With the switches spread over two rows of the layout, the wiring on NL and the drain nodes took the extracted phase margin to 40 degrees. The second stage and its switches now sit in one row. Standard NMOS devices in the gate switches then still cost 18 degrees at ss, 1.1 V, and low-threshold ones restored it. The layout script also puts the chopper clocks on the tracks between VDD and VSS, because in alphabetical order CB ran beside D1 and coupled 12 fF into it. That cut the coupling to about 4 fF from CA to D1, with under 0.5 fF to D2, so a kick of about 4 fC per edge remains on D1. It changes sign at every edge and cancels to first order, and its effect on the period was not isolated.
+
+## Offset in each chop state
+
+The second stage's own offset is large, and the chopper carries it. On 20 dies at typical the ccii testbench gives X minus Y with sigma 3.1 mV in one chop state and 3.3 mV in the other, against 1.35 mV for their mean (`signoff sim signoff/pitcap.toml ccii --corner typical --samples 20`, extracted, commit 1b904c6). The first stage's gain is only about 1.6, and RT raises the share of the tails (W=1, L=2) and of the mirror (W=1, L=14) by the factor by which it cuts the pair's gm. X then moves by 2d at every swap, up to about 26 mV (14% of Y) on a die that a separate review ran at 2 pF, where the cancellation still held (supply shift 0.084% and INL 0.12% of span on that die). The plan expects only a few mV, so larger tails and mirror devices, or a smaller RT, are the next step, which would cost the phase margin and start-up figures of this cell a new pass. The supply yield record in the supply note is taken with the cell as it is.
+
+The clock buffer's devices are at L=0.18, because with L=0.15 the off devices raised the macro's power-down current at fast from 12.9 to 16.6 nA. It is 11.1 nA now (powerdown testbench, fast).
