@@ -37,3 +37,17 @@ Each cut ran with `signoff sim signoff/pitcap.toml BENCH --corner C --samples 0`
 The second stage's own offset is large, and the chopper carries it. On 20 dies at typical the ccii testbench gives X minus Y with sigma 3.1 mV in one chop state and 3.3 mV in the other, against 1.35 mV for their mean (`signoff sim signoff/pitcap.toml ccii --corner typical --samples 20`, extracted, commit 1b904c6). The first stage's gain is only about 1.6, and RT raises the share of the tails (W=1, L=2) and of the mirror (W=1, L=14) by the factor by which it cuts the pair's gm. X then moves by 2d at every swap, up to about 26 mV (14% of Y) on a die that a separate review ran at 2 pF, where the cancellation still held (supply shift 0.084% and INL 0.12% of span on that die). The plan expects only a few mV, so larger tails and mirror devices, or a smaller RT, are the next step, which would cost the phase margin and start-up figures of this cell a new pass. The supply yield record in the supply note is taken with the cell as it is.
 
 The clock buffer's devices are at L=0.18, because with L=0.15 the off devices raised the macro's power-down current at fast from 12.9 to 16.6 nA. It is 11.1 nA now (powerdown testbench, fast).
+
+## Supply shift at fast
+
+The CI run of commit 3a215cc gives the supply row 0.814% at fast and 0.433% at fast_rc_high, with the period rising with VDD, against 0.131% at typical and 0.016% at slow. The supply testbench at fast (`signoff sim signoff/pitcap.toml supply --corner fast --samples 0`) gives these figures.
+
+| Run | 1.1 / 1.2 / 1.3 V (us) | period_shift_pct |
+|---|---|---|
+| chopped, extracted (the tree) | 5.3557 / 5.3817 / 5.3996 | 0.814 |
+| chopper held in one state, extracted (CHOP tied to VDD on a private copy) | 5.4083 / 5.4042 / 5.4020 | 0.117 |
+| chopped, schematic (`--schematic`) | 5.3747 / 5.3750 / 5.3749 | 0.005 |
+| chopped, schematic with 20 fF on each of Q7 to Q10 | 5.3792 / 5.3887 / 5.3916 | 0.230 |
+| chopped, extracted, clock trunks moved outside VSS | 5.3507 / 5.3779 / 5.4001 | 0.917 |
+
+The term comes from the extracted parasitics of the switched nodes, not from the circuit. About a third of it follows from the wiring capacitance of the drain nodes Q7 to Q10, which carry NL minus X3 into X3 at every swap, and that difference moves with VDD because M14's current follows the supply while the mirror's does not. Moving the clock trunks removed the one-sided coupling from CA to D1 but did not help, so that change was not kept. A mirror current that partly follows I(X), and drain switches placed beside their devices, are the next steps. The 1% row holds at every corner, but the 0.4% target of the chopped design is missed at fast and fast_rc_high (pending item supply_systematic_fast).
