@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Supply shift over mismatch dies"""
 import math
-import re
 import sys
 from pathlib import Path
+
+from measure import BadLog, figure
 
 FIGURE = "period_shift_pct"
 LIMIT_PCT = 1.0
@@ -15,16 +16,10 @@ class BadRun(Exception):
 
 def shift_of(log_text, name):
     """The one period_shift_pct that a die's post log prints."""
-    found = re.findall(rf"^\s*{FIGURE}\s*=\s*(\S+)\s*$", log_text, re.M)
-    if len(found) != 1:
-        raise BadRun(f"{name}: {FIGURE} is printed {len(found)} times, not once")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise BadRun(f"{name}: {FIGURE} = {found[0]!r} is not a number") from None
-    if not math.isfinite(value) or value < 0:
-        raise BadRun(f"{name}: {FIGURE} = {value} is out of range")
-    return value
+        return figure(log_text, FIGURE)
+    except BadLog as error:
+        raise BadRun(f"{name}: {error}") from None
 
 
 def dies(folder):

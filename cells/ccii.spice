@@ -94,7 +94,7 @@ XM16 X VC A VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd
 * quarter-size copy of M12, about 25 nA of class-AB idle current
 XM18 X NAB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * 18 by 18 um with 1.4 Mohm in series holds the phase margin near 60 deg at ss, 0 C, 1.3 V, where
-* the loop is fastest. The bottom plate sits on X3, which its parasitic to the substrate does not slow.
+* the loop is fastest. The bottom plate, with its parasitic to the substrate, sits on X3 and not on XC.
 XCC XC X3 sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 XRZ XC X VSS sky130_fd_pr__res_high_po w=0.35 l=700
 
