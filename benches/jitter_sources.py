@@ -8,6 +8,9 @@ import struct
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 CHARGE_E = 1.602176634e-19
 LOW_HZ = 10.0
@@ -326,16 +329,10 @@ def trip_variance(density, weights, upper):
 
 def figure(text, name):
     """The one positive value printed as 'name = number'."""
-    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.M)
-    if len(found) != 1:
-        raise BadRun(f"{name} is printed {len(found)} times, not once")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise BadRun(f"{name} = {found[0]!r} is not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise BadRun(f"{name} = {value} is out of range")
-    return value
+        return measure.figure(text, name)
+    except measure.BadLog as error:
+        raise BadRun(str(error)) from None
 
 
 def device_map(folder, schematic_text, groups):

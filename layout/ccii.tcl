@@ -228,7 +228,7 @@ foreach {name kind w l nets} $devices {
 }
 
 # Chopper clocks take the tracks between VDD and VSS. In alphabetical order CB ran beside D1 and
-# kicked the first-stage output by about 16 mV at every swap through 12 fF.
+# the extraction gave 12 fF between them.
 set clockNets {CA CB CHOP}
 proc channelOrder {nets} {
     global clockNets
