@@ -16,7 +16,8 @@ cases H1 to H3 from a netlist read by one more such reviewer. Cases K1 to K4 com
 the RC wake timer, the SENSE hold, the PD filter and the output gate by a
 reviewer with no part in them, who ran short simulations. Cases S1 and S2 come from runs of the
 chopped conveyor outside the sign-off, and cases C1 to C7 from a review of it by a
-reviewer with no part in it, who ran short simulations. This table keeps each failing case, what was done about it,
+reviewer with no part in it, who ran short simulations. Case B1 comes from a run of the
+macro with its bias arriving late. This table keeps each failing case, what was done about it,
 and the bench or run that now covers it. Figures are from the schematic, from
 ``signoff run`` on both configurations at commit e5155c7, unless a row says
 otherwise. A case that no run covers yet says so.
@@ -494,4 +495,9 @@ otherwise. A case that no run covers yet says so.
      - None needed. The crossing gave 0.735% with the previous conveyor
        (crossings note, section on the RC wake timer).
      - crossings note, section on the chopped second stage
-
+   * - B1
+     - IB arriving 40 us after the supply, PD low, starts the loop without the
+       wake-up: an OUT low pulse is 69% of a half period (extracted conveyor).
+     - minor
+     - Documented: IB must flow before PD is released.
+     - no sign-off run

@@ -104,7 +104,7 @@ The project adds rows of its own. The conveyor's phase margin is held at both en
 | SENSE | analog | sensor terminal, 2 to 20 pF to VSS |
 | OUT | digital out | square wave into 1 pF; low while SENSE charges |
 
-With PD high the divider is opened, every bias is off, SENSE is held at VSS and OUT is low. IB still flows into its pin. A supply detector holds the macro in power-down while VDD is below its trip, so a supply ramp with PD held low is a release like any other, and PD needs no particular level while the supply ramps. Inside the macro PD is stretched by about 1 us, so that a short pulse resets the conveyor as fully as a long one, and PD pulses of 5 ns or less are ignored. When the stretched power-down ends, the conveyor's start-up aid pushes its slow bias nodes until a copy of its input-pair bias diode shows that the bias has arrived. SENSE is held at VSS for about 6.6 us more, so that at large sensor capacitance the first charge ramp ends after the wake timer. The wake timer, about 12.4 us (both are RCs of res_high_po and lvt gate capacitance), then arms the output. OUT starts at the next rising edge of the latch, so every OUT pulse is a whole half period, and the first full period starts there. Periods are measured between rising edges of OUT. The datasheet gives the first edge at 2, 10 and 20 pF at every corner.
+With PD high the divider is opened, every bias is off, SENSE is held at VSS and OUT is low. IB still flows into its pin. A supply detector holds the macro in power-down while VDD is below its trip, so a supply ramp with PD held low is a release like any other, and PD needs no particular level while the supply ramps. IB must flow before PD is released. If your bias starts after the supply, hold PD high until it flows. Inside the macro PD is stretched by about 1 us, so that a short pulse resets the conveyor as fully as a long one, and PD pulses of 5 ns or less are ignored. When the stretched power-down ends, the conveyor's start-up aid pushes its slow bias nodes until a copy of its input-pair bias diode shows that the bias has arrived. SENSE is held at VSS for about 6.6 us more, so that at large sensor capacitance the first charge ramp ends after the wake timer. The wake timer, about 12.4 us (both are RCs of res_high_po and lvt gate capacitance), then arms the output. OUT starts at the next rising edge of the latch, so every OUT pulse is a whole half period, and the first full period starts there. Periods are measured between rising edges of OUT. The datasheet gives the first edge at 2, 10 and 20 pF at every corner.
 
 ## Conveyor layout
 

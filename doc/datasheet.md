@@ -14,7 +14,7 @@ The macro is the subcircuit `pitcap VDD VSS IB PD SENSE OUT` in `cells/pitcap.sp
 |---|---|---|
 | VDD | supply | 1.1 to 1.3 V, 1.2 V nominal |
 | VSS | ground | |
-| IB | current input | 200 nA bias current into the pin |
+| IB | current input | 200 nA bias current into the pin; every row is met with 200 nA, and a bias current 20% low takes the first edge after release at slow past 20 us |
 | PD | digital input | power-down, active high, VDD levels |
 | SENSE | analog | sensor terminal, 2 to 20 pF to VSS |
 | OUT | digital output | square wave into 1 pF, low while SENSE charges |
@@ -124,7 +124,7 @@ The table below holds every row of the sign-off at every corner. It comes from `
 
 ![Period and INL over sensor capacitance](period.png)
 
-The plot shows the settled period at 2, 3, 5, 8, 12, 16 and 20 pF, and its distance from the line through the end points, at every corner. It is drawn from the inl testbench of the run named in its title. The gain ranges from 0.488 us/pF at fast to 0.652 us/pF at fast_rc_high, and follows the resistor corner of RX, as the equation above expects. The period lies above the end-point line at every corner, most at 5 to 8 pF. About half of that bow comes from the comparator delays, and the rest is not located yet. In the CI run of commit 64b779e the INL is 0.22 to 0.33% of span, over the 0.3% stretch row at fast (pending item inl_fine), and the CI run of commit 82b0f51 gave 0.12 to 0.33%. The settled periods scatter by 2 to 4 ns from cycle to cycle, which moves the INL by up to 0.05% of span.
+The plot shows the settled period at 2, 3, 5, 8, 12, 16 and 20 pF, and its distance from the line through the end points, at every corner. It is drawn from the inl testbench of the run named in its title. The gain ranges from 0.488 us/pF at fast to 0.652 us/pF at fast_rc_high, and follows the resistor corner of RX, as the equation above expects. The period lies above the end-point line at every corner, most at 5 to 8 pF. About half of that bow comes from the comparator delays, and the rest is not located yet. At fast the INL lies at the 0.3% stretch limit, and a single run falls on either side of it: the CI runs of commits 82b0f51 and 3a215cc gave 0.33% and 0.258% of span there, with one period a point (pending item inl_fine). The settled periods scatter by 2 to 4 ns from cycle to cycle, which moves the INL by up to 0.05% of span.
 
 ## Supply
 
@@ -162,7 +162,7 @@ The wakeup testbench releases PD at 5 us, then enters power-down for 100 ns, 4 u
 
 PD pulses up to the rows' 5 ns pulse (a 4 ns flat top with 1 ns edges) are ignored, and the 2 ns pulse of the wakeup testbench changes the period by at most 0.12% (wake_short_pulse rows). The margin is small at fast: there a 6 ns flat top already counts, without mismatch. A pulse of 50 ns or longer always powers the macro down and gives a whole wake-up, whatever the phase of the ramp. Between the two, a pulse either is ignored or counts as a whole power-down, depending on the corner (the shortest that counts is 8 ns at fast and 50 ns at slow in the wake testbench). Rows pd_filter_ignores_5ns and pd_filter_takes_50ns hold both limits at every corner.
 
-A supply detector holds the macro in power-down while VDD is below its trip, so a supply ramp with PD held low is a release like a falling PD, and PD may sit at either level while the supply ramps. The detector releases the macro as VDD rises through 0.90 to 1.02 V over the corners and crossings, so at 1.1 V it has always released, and it has 30 to 37 mV of hysteresis. It draws 0.15 to 0.21 uA at 1.2 V while running and picoamps in power-down. On a slow ramp the macro is released before the supply has reached its final value, and OUT may start while VDD still rises. Those periods follow the moving taps (about 6 to 8% short on a 100 us ramp to 1.3 V at fast and fast_rc_high), so count periods only once the supply has reached its final value. The powerup rows judge ramps of 10 us and 100 us from 0 V at every corner, with edges counted from the end of the ramp: the first edge comes at most 17.84 us after the end of the ramp (slow, 10 us ramp) and the second full period is within 0.16% (`signoff sim signoff/pitcap.toml powerup --corner NAME --samples 0`, extracted conveyor, on the tree of commit ae10b29). `make powerup-slow-ramp` runs a 1 ms ramp at typical. The note on the supply detector gives its trips and currents at every crossing.
+A supply detector holds the macro in power-down while VDD is below its trip, so a supply ramp with PD held low is a release like a falling PD, and PD may sit at either level while the supply ramps. IB must flow before PD is released. If your bias starts after the supply, hold PD high until it flows. The detector releases the macro as VDD rises through 0.90 to 1.02 V over the corners and crossings, so at 1.1 V it has always released, and it has 30 to 37 mV of hysteresis. It draws 0.15 to 0.21 uA at 1.2 V while running and picoamps in power-down. On a slow ramp the macro is released before the supply has reached its final value, and OUT may start while VDD still rises. Those periods follow the moving taps (about 6 to 8% short on a 100 us ramp to 1.3 V at fast and fast_rc_high), so count periods only once the supply has reached its final value. The powerup rows judge ramps of 10 us and 100 us from 0 V at every corner, with edges counted from the end of the ramp: the first edge comes at most 17.84 us after the end of the ramp (slow, 10 us ramp) and the second full period is within 0.16% (`signoff sim signoff/pitcap.toml powerup --corner NAME --samples 0`, extracted conveyor, on the tree of commit ae10b29). `make powerup-slow-ramp` runs a 1 ms ramp at typical. The note on the supply detector gives its trips and currents at every crossing.
 
 ![Wake-up after power-down release](wakeup.png)
 
@@ -240,10 +240,11 @@ The rows below are not met on the current tree. Each stands in `signoff/pending`
 
 | Row | Kind | Limit | Best figure | Run |
 |---|---|---|---|---|
+| inl_fine at fast | stretch | 0.3% of span | 0.258 to 0.33% of span, one period a point, which the cycle-to-cycle scatter moves by up to 0.05% of span | CI runs of commits 82b0f51 and 3a215cc |
 | jitter | stretch | 100 ppm rms | 840 to 894 ppm rms, an estimate from the output currents; 1493 ppm at typical with the comparators and taps | CI run of commit 3a215cc; `make jitter-sources` on commit c06ac63 |
 | ccii_ratio_zp at slow_rc_low | project block target, stretch | 0.15% | -0.203% with the extracted conveyor, at a crossing outside the sign-off corners | crossings note, commit 1b904c6 |
 | supply shift without mismatch at fast and fast_rc_high | project target | 0.4% | 0.814% and 0.433% (the supply row itself is 1%) | CI run of commit 3a215cc |
 
-Without mismatch the supply row gives 0.131%, 0.016%, 0.814% and 0.433% at typical, slow, fast and fast_rc_high (CI run of commit 3a215cc). At fast and fast_rc_high the period rises with VDD, and the chopper's switching adds about 0.7% there: with the chopper held in one state the fast corner gives 0.117%, and the schematic of the chopped conveyor gives 0.005%, so the extracted parasitics on the chopper's switched nodes cause it (note on the conveyor chopper). No mismatch run was made at fast. The supply row holds on every mismatch die that was run. On 40 fixed-seed dies at typical the shift at 10 pF has a mean of 0.203% and a sigma of 0.157%, so mean plus three sigma is 0.674% and the worst die 0.652%. On 20 dies at slow the figures are 0.225%, 0.164%, 0.715% and 0.633% (`make supply-yield` on commit c28a2d2, extracted conveyor). The conveyor's second stage balances at the node that drives its output branches, so its offset no longer follows the supply, and the latch chops it. The first stage and the comparators leave random offsets of about 1.35 mV and 3 mV rms that do not scale with the supply (notes on the conveyor chopper and on comparator random offset). The untrimmed period spread at 10 pF under mismatch is reported only: 3.5% sigma/mean over 20 samples at typical, in the CI run of commit 64b779e, against 2.6% in that of commit 82b0f51, whose device list drew other dies. The sensor chip's gain trim removes it.
+Without mismatch the supply row gives 0.131%, 0.016%, 0.814% and 0.433% at typical, slow, fast and fast_rc_high (CI run of commit 3a215cc). At fast and fast_rc_high the period rises with VDD, and the chopper's switching adds about 0.7% there: with the chopper held in one state the fast corner gives 0.117%, and the schematic of the chopped conveyor gives 0.005%, so the extracted parasitics on the chopper's switched nodes cause it (note on the conveyor chopper). Under mismatch at fast the supply row is missed on some dies, because the systematic shift there leaves little room for the random offsets. At typical and slow it holds on every mismatch die that was run. On 40 fixed-seed dies at typical the shift at 10 pF has a mean of 0.203% and a sigma of 0.157%, so mean plus three sigma is 0.674% and the worst die 0.652%. On 20 dies at slow the figures are 0.225%, 0.164%, 0.715% and 0.633% (`make supply-yield` on commit c28a2d2, extracted conveyor). The conveyor's second stage balances at the node that drives its output branches, so its offset no longer follows the supply, and the latch chops it. The first stage and the comparators leave random offsets of about 1.35 mV and 3 mV rms that do not scale with the supply (notes on the conveyor chopper and on comparator random offset). The untrimmed period spread at 10 pF under mismatch is reported only: 3.5% sigma/mean over 20 samples at typical, in the CI run of commit 64b779e, against 2.6% in that of commit 82b0f51, whose device list drew other dies. The sensor chip's gain trim removes it.
 
 The jitter figure is an estimate from .noise of the two output currents alone, integrated over each ramp, because ngspice has no periodic noise analysis. It leaves out the comparator and tap noise, so it is a lower bound. The shot-noise floor of a 3 pC ramp is about 163 ppm, so the stretch row is out of reach in this architecture.
