@@ -124,7 +124,7 @@ The table below holds every row of the sign-off at every corner. It comes from `
 
 ![Period and INL over sensor capacitance](period.png)
 
-The plot shows the settled period at 2, 3, 5, 8, 12, 16 and 20 pF, and its distance from the line through the end points, at every corner. It is drawn from the inl testbench of the run named in its title. The gain ranges from 0.488 us/pF at fast to 0.652 us/pF at fast_rc_high, and follows the resistor corner of RX, as the equation above expects. The period lies above the end-point line at every corner, most at 5 to 8 pF. About half of that bow comes from the comparator delays, and the rest is not located yet. At fast the INL lies at the 0.3% stretch limit, and a single run falls on either side of it: the CI runs of commits 82b0f51 and 3a215cc gave 0.33% and 0.258% of span there, with one period a point (pending item inl_fine). The settled periods scatter by 2 to 4 ns from cycle to cycle, which moves the INL by up to 0.05% of span.
+The plot shows the settled period at 2, 3, 5, 8, 12, 16 and 20 pF, and its distance from the line through the end points, at every corner. It is drawn from the inl testbench of the run named in its title. The gain ranges from 0.488 us/pF at fast to 0.652 us/pF at fast_rc_high, and follows the resistor corner of RX, as the equation above expects. The period lies above the end-point line at every corner, most at 5 to 8 pF. About half of that bow comes from the comparator delays, and the rest is not located yet. At fast the INL lies at the 0.3% stretch limit, and a single run falls on either side of it (Unmet rows, pending item inl_fine). The settled periods scatter by 2 to 4 ns from cycle to cycle, which moves the INL by up to 0.05% of span.
 
 ## Supply
 
